@@ -5,11 +5,18 @@
 * second stage, 17 + 5 I_u = 1.10 uA, Cc 300 fF; predicted settling 2.87 us
 * at tt and 4.13 us at slow_cold with the detector's RC, phase margin 93
 * degrees, output noise of the amplifier 0.61 mV rms
-* BN is not used, all bias comes from BP
 
-* bias from BP
+* tail from BP
 XM5 TAIL BP VBAT VBAT sg13_hv_pmos w=34u l=4u ng=17 $ 17 I_u
-XM7 AMP BP VBAT VBAT sg13_hv_pmos w=10u l=4u ng=5 $ 5 I_u, output slew rate equal to I5/Cc
+XCT TAIL VSS cap_cmim w=11.5u l=11.5u $ 200 fF, takes the charge that a fast VBAT edge drives through M5
+
+* output current source
+* m7 and its diode are a fifth of the width of the BP unit, so the gate overlap and drain junction
+* that couple a VBAT edge straight into AMP are a fifth too
+XMNB BPO BN VSS VSS sg13_hv_nmos w=1u l=4u $ I_u from BN
+XMPB BPO BPO VBAT VBAT sg13_hv_pmos w=0.4u l=4u
+XCB VBAT BPO cap_cmim w=8u l=8u $ 96 fF, BPO follows a 2 ns VBAT edge
+XM7 AMP BPO VBAT VBAT sg13_hv_pmos w=2u l=4u ng=5 $ 5 I_u, output slew rate equal to I5/Cc
 
 * input pair
 * wells on the tail node, because the body effect would cost the headroom
