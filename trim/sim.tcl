@@ -12,7 +12,7 @@ namespace eval trim {
 }
 
 # the deck for one run of the stage at 27 C and 2.8 V
-proc trim::stage_deck {name code dv t1 t2 stop} {
+proc trim::stage_deck {name code dv t1 t2 stop {step_max ""}} {
     variable rdet
     variable vdet
     set folder [bench::env SIGNOFF_DIR]
@@ -25,11 +25,33 @@ proc trim::stage_deck {name code dv t1 t2 stop} {
     append text ".include [file join $bench::root bench stage.cir]\n"
     append text [bench::held_latches ""]
     append text ".control\n"
-    append text "tran 20n $stop\n"
+    if {$step_max eq ""} {
+        append text "tran 20n $stop\n"
+    } else {
+        append text "tran 20n $stop 0 $step_max\n"
+    }
     append text "wrdata [file join $folder $name.data] v(amp) v(rx_n)\n"
     append text ".endc\n.end\n"
     bench::spit $deck $text
     return $deck
+}
+
+# one run of the stage deck
+# A comparator that lands within microvolts of its trip point snaps faster
+# than the default step control follows, and ngspice can stop on "timestep
+# too small". Such a run is repeated once with a 10 ns maximum step, its
+# first log kept beside, and any other failure, or a second one, still
+# stops the trim.
+proc trim::run_stage {name code dv t1 t2 stop} {
+    set deck [stage_deck $name $code $dv $t1 $t2 $stop]
+    if {[catch {bench::ngspice $deck} message]} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message $::errorInfo
+        }
+        set log [file rootname $deck].log
+        file rename -force $log [file rootname $deck].first.log
+        bench::ngspice [stage_deck $name $code $dv $t1 $t2 $stop 10n]
+    }
 }
 
 # columns of wrdata: time amp time rx_n
@@ -50,8 +72,7 @@ proc trim::sim_trial {code} {
     variable window
     set dv [expr {[step_mv] / 1000.0}]
     set name trial_$code
-    set deck [stage_deck $name $code $dv $settle [expr {$settle + 100e-9}] [expr {$settle + $window}]]
-    bench::ngspice $deck
+    run_stage $name $code $dv $settle [expr {$settle + 100e-9}] [expr {$settle + $window}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
     return [tripped $rx 1.2 $settle]
 }
@@ -63,8 +84,7 @@ proc trim::sim_trip_mv {code} {
     set dv [expr {0.025 / $gain}]
     set ramp 100e-6
     set name ramp_$code
-    set deck [stage_deck $name $code $dv $settle [expr {$settle + $ramp}] [expr {$settle + $ramp}]]
-    bench::ngspice $deck
+    run_stage $name $code $dv $settle [expr {$settle + $ramp}] [expr {$settle + $ramp}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
     return [trip_point_mv $amp $rx 1.2]
 }
