@@ -13,7 +13,7 @@ XCT TAIL VSS cap_cmim w=11.5u l=11.5u $ 200 fF, takes the charge that a fast VBA
 * output current source
 * m7 and its diode are a fifth of the width of the BP unit, so the gate overlap and drain junction
 * that couple a VBAT edge straight into AMP are a fifth too
-XMNB BPO BN VSS VSS sg13_hv_nmos w=1u l=4u $ I_u from BN
+XMNB BPO BN VSS VSS sg13_hv_nmos w=1u l=4u $ I_u from BN, one more than the 22 I_u of the sizing
 XMPB BPO BPO VBAT VBAT sg13_hv_pmos w=0.4u l=4u
 XCB VBAT BPO cap_cmim w=8u l=8u $ 96 fF, BPO follows a 2 ns VBAT edge
 XM7 AMP BPO VBAT VBAT sg13_hv_pmos w=2u l=4u ng=5 $ 5 I_u, output slew rate equal to I5/Cc
