@@ -1,7 +1,7 @@
 CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
 
-.PHONY: all build burst test signoff sim clean
+.PHONY: all build burst test signoff sim overload-chain clean
 
 all: build burst
 
@@ -16,6 +16,11 @@ burst: build
 # one bench at one corner: make sim BENCH=settle CORNER=slow_cold
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later; outside CI,
+# over an hour of one core: make overload-chain CORNER=fast_hot
+overload-chain: build
+	signoff sim bench/overload_chain.toml overload_chain --corner $(CORNER) --out build/overload-chain/$(CORNER)
 
 test: build
 	tclsh tests/run.tcl

@@ -28,15 +28,20 @@ XCP9 DETP INP cap_cmim w=5u l=5u
 XCFN INN AMP cap_cmim w=5u l=5u
 XCFP INP VREF cap_cmim w=5u l=5u
 
-* pseudo-resistors, one diode-connected pMOS a side with gate and well on
-* the driven node; a middle node between two such diodes has no DC path
-* besides subthreshold leakage, and the operating point fails on it at ss 0 C
+* pseudo-resistors, one diode-connected pMOS a side, gate and well on the
+* node that a strong carrier drives up (AMP, INP), so that each stays off
+* while the stage is in overload and Cf and the INP side keep their charge.
+* A middle node between two such diodes has no DC path besides subthreshold
+* leakage, and the operating point fails on it at ss 0 C.
 XRN INN AMP AMP AMP sg13_hv_pmos w=0.3u l=10u
-XRP INP VREF VREF VREF sg13_hv_pmos w=0.3u l=10u
+XRP VREF INP INP INP sg13_hv_pmos w=0.3u l=10u
 
 * hold switches, on while READY is low
-* minimum size, wells on the driven side, so that the charge they leave
-* on INN and INP is small and the same on both sides
-XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=0.45u
-XSP INP READY VREF VREF sg13_hv_pmos w=0.3u l=0.45u
+* Two in series a side, 1 um long: with AMP at the rail a single short
+* switch sees no gate drive and leaks 6 pA out of INN at 70 C, which moves
+* the charge on Cf by over 10 mV in an 80 us overload.
+XSN1 INN READY SN AMP sg13_hv_pmos w=0.3u l=1u
+XSN2 SN READY AMP AMP sg13_hv_pmos w=0.3u l=1u
+XSP1 INP READY SP VREF sg13_hv_pmos w=0.3u l=1u
+XSP2 SP READY VREF VREF sg13_hv_pmos w=0.3u l=1u
 .ends dw_feedback

@@ -36,11 +36,19 @@ XMR RT BP VBAT VBAT sg13_hv_pmos w=0.5u l=18u $ about i_u/18: ready comes once t
 XCT RT VSS cap_cmim w=19u l=19u
 XMRL RT VSS VSS VSS sg13_hv_nmos w=4u l=0.45u $ off, leaks more than mr with bp at vbat
 XMRS RS BP VBAT VBAT sg13_hv_pmos w=1u l=4u
-XMRE RN READY RS VBAT sg13_hv_pmos w=1u l=1u
+XMRE RN R1 RS VBAT sg13_hv_pmos w=1u l=1u
 XMRN RN RT VSS VSS sg13_hv_nmos w=1u l=4u
 XCI VBAT RN cap_cmim w=5u l=5u
 XMNL RN VBAT VBAT VBAT sg13_hv_pmos w=4u l=0.45u $ off, leaks more than mrn
-XMOP READY RN VBAT VBAT sg13_hv_pmos w=1u l=1u
-XMON READY RN VSS VSS sg13_hv_nmos w=1u l=1u
+XMOP R1 RN VBAT VBAT sg13_hv_pmos w=1u l=1u
+XMON R1 RN VSS VSS sg13_hv_nmos w=1u l=1u
+
+* ready buffer, for an edge of about 2 ns: on an edge of tens to hundreds of
+* nanoseconds the hold switches in dw_feedback leave unequal charge on inn and
+* inp, up to 0.5 mV at amp. xmre takes r1, since ready's fast edge kicks rn back.
+XMP2 R2 R1 VBAT VBAT sg13_hv_pmos w=1u l=0.45u
+XMN2 R2 R1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMP3 READY R2 VBAT VBAT sg13_hv_pmos w=4u l=0.45u
+XMN3 READY R2 VSS VSS sg13_hv_nmos w=2u l=0.45u
 XCO READY VSS cap_cmim w=5u l=5u
 .ends dw_reference
