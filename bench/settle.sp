@@ -7,15 +7,14 @@ settle: baseband stage steps of 20 mV at DETP through the detector's output resi
 .param vdet=0.6
 
 vbat vbat 0 {vdd}
-xref vbat 0 bn bp vref ready_ref dw_reference
+xref vbat 0 bn bp vref ready dw_reference
 xfb detp detn inp inn amp vref ready dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 
-* READY is driven here and held low at the operating point. dw_reference
-* has READY high there, which leaves INN and INP on nothing but the
-* pseudo-resistors, and the operating point then fails to converge.
-vready rdy 0 pwl(0 0 5u 0 5.05u {vdd})
-rready rdy ready 10k
+* READY and the comparator's latch are held for the operating point and
+* released at t = 0, as at the end of a power-up. With READY high there the
+* pseudo-resistors alone leave INN and INP unresolved.
+.ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
 * detector outputs: 300 kohm of rhigh at tt and 0.2 pF each
 vdp sp 0 pwl(0 {vdet} 40u {vdet} 40.01u {vdet + 0.02} 60u {vdet + 0.02} 60.01u {vdet})
@@ -27,7 +26,7 @@ xcdn detn 0 cap_cmim w=11.5u l=11.5u
 
 * comparator as the load, its threshold at VREF
 vddl vddl 0 {vlogic}
-xcmp vbat vddl 0 bn amp vref ready_ref rx_n dw_comparator
+xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator
 
 .control
 save v(amp) v(vref)
