@@ -7,20 +7,21 @@ loop: baseband stage loop gain by Tian's double injection at the amplifier outpu
 .param vdet=0.6
 
 vbat vbat 0 {vdd}
-xref vbat 0 bn bp vref ready_ref dw_reference
-xfb detp detn inp inn amp vref vbat dw_feedback $ READY high, hold switches open
+xref vbat 0 bn bp vref ready dw_reference
+xfb detp detn inp inn amp vref ready dw_feedback
 xota vbat 0 inp inn ampo bn bp dw_ota
 
 * probe between the amplifier output and the rest of the loop
 vprobe amp ampo dc 0 ac 1
 iprobe 0 amp dc 0 ac 0
 
-* noiseless DC paths across the pseudo-resistors (near 1e12 ohm at
-* fast_hot, above 1e13 ohm elsewhere); without them the operating point of
-* INN and INP is not resolved once the hold switches are open. At the
-* unity-gain frequency they are near 1e4 times the impedance of Cf.
-raidn inn amp 100g noisy=0
-raidp inp vref 100g noisy=0
+* Noiseless DC paths across the pseudo-resistors, which pass femtoamperes
+* once the hold switches are open. With 100 Gohm Newton, gmin and source
+* stepping all failed at fast_hot, even from a full nodeset of the solved
+* circuit, so 10 Gohm is used. At the unity-gain frequency that is still
+* 1000 times the impedance of Cf.
+raidn inn amp 10g noisy=0
+raidp inp vref 10g noisy=0
 
 * detector outputs: 300 kohm of rhigh at tt and 0.2 pF each
 vdp sp 0 {vdet}
@@ -32,13 +33,33 @@ xcdn detn 0 cap_cmim w=11.5u l=11.5u
 
 * comparator as the load, its threshold at VREF
 vddl vddl 0 {vlogic}
-xcmp vbat vddl 0 bn amp vref ready_ref rx_n dw_comparator
+xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator
+
+* the transient starts as a power-up ends: READY and the comparator's latch
+* held for its operating point and released at t = 0
+.ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
 * the comparator is a latch inside its hysteresis: start it idle
 .nodeset v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
 .control
-save v(amp) i(vprobe)
+save v(amp) v(vref) v(ready) i(vprobe)
+
+* state that the stage reaches by itself after READY
+tran 20n 30u 0 20n
+meas tran rest_end avg v(amp) from=25u to=30u
+meas tran vref_end avg v(vref) from=25u to=30u
+let settled_offset = rest_end - vref_end
+
+* the AC analyses linearise around their own operating point, which must
+* be the same state with READY high
+op
+let op_offset = v(amp) - v(vref)
+let op_ready = v(ready)
+let op_shift_mv = 1e3 * abs(op_offset - tran1.settled_offset)
+let op_ready_v = op_ready
+print op_shift_mv op_ready_v
+
 ac dec 40 100 100meg
 let vx1 = v(amp)
 let ix1 = i(vprobe)

@@ -6,11 +6,11 @@ noise: output noise of the baseband stage, a .noise estimate from 20 Hz to 10 MH
 .param vdet=0.6
 
 vbat vbat 0 {vdd}
-xref vbat 0 bn bp vref ready_ref dw_reference
-xfb detp detn inp inn amp vref vbat dw_feedback $ READY high, hold switches open
+xref vbat 0 bn bp vref ready dw_reference
+xfb detp detn inp inn amp vref ready dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 
-* noiseless DC paths across the pseudo-resistors, as in the loop bench.
+* noiseless DC paths across the pseudo-resistors, which pass femtoamperes.
 * With Cf they put a corner near 40 Hz on the inverting side; 300 Gohm in
 * their place moved the figure by 0.2%, and 1 Tohm left the operating
 * point unresolved.
@@ -29,6 +29,11 @@ xcdn detn 0 cap_cmim w=11.5u l=11.5u
 xcl amp 0 cap_cmim w=4.42u l=4.42u
 
 .control
+* READY must be high at the operating point, or the hold switches short the stage
+op
+let ready_v = v(ready)
+print ready_v
+
 * AMP against VREF, as the comparator sees it
 noise v(amp, vref) vdp dec 20 20 10meg
 setplot noise2

@@ -1,0 +1,44 @@
+Loop bench operating point at fast_hot
+======================================
+
+At fast_hot the loop bench's operating point failed in Newton, gmin stepping
+and source stepping, and ngspice fell back to a transient operating point.
+A hand run of the same deck on the schematic showed what that state was.
+READY of dw_reference was still at 0 V, AMP sat at 2.45 V against VREF at
+0.92 V, and INN and INP stood near 0.71 V. The phase margin of 94.1 degrees
+that CI printed there was therefore taken with the amplifier's output at the
+rail.
+
+The 100 Gohm noiseless paths across the pseudo-resistors were the cause.
+Hand runs at fast_hot with 1 Gohm and 10 Gohm converged directly and agreed
+on every node to within a few microvolts (AMP 0.8918 V, INN 0.8918 V, INP
+0.8922 V, VREF 0.8922 V). A nodeset of every node taken from the 10 Gohm
+solution did not help the 100 Gohm deck, which still fell back.
+
+The loop bench now uses 10 Gohm paths, which stay 1000 times the impedance
+of Cf at the unity-gain frequency. Its READY comes from dw_reference. A
+transient from the held power-up state runs first, and the bench prints
+``op_shift_mv``, the difference of AMP minus VREF between the operating
+point and the state that the stage reached by itself 30 us after READY.
+Run with ``signoff sim signoff/dogwatch.toml loop noise --corner
+tt,slow_cold,fast_hot`` on the schematic, no log had a fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - phase_margin_deg
+     - 96.05
+     - 98.18
+     - 92.59
+   * - unity_gain_khz
+     - 325.5
+     - 230.3
+     - 490.4
+   * - op_shift_mv
+     - 0.014
+     - 0.029
+     - 0.050
