@@ -39,9 +39,6 @@ xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator
 * held for its operating point and released at t = 0
 .ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
-* the comparator is a latch inside its hysteresis: start it idle
-.nodeset v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
-
 .control
 save v(amp) v(vref) v(ready) i(vprobe)
 
