@@ -1,6 +1,5 @@
 dw_threshold trip point against trim code
 .param vdd=2.8 vlogic=1.2
-.csparam vlogic={vlogic}
 .include ../cells/dw_reference.spice
 .include ../cells/dw_threshold.spice
 
@@ -9,12 +8,16 @@ vddl vddl 0 {vlogic}
 xref vbat 0 bn bp vref ready dw_reference
 xth vbat 0 vddl bp vref trim0 trim1 trim2 trim3 trim4 vth dw_threshold
 
-* trim pins at vlogic levels through 1 kohm
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
+* trim pins at vlogic levels through 1 kohm, counting up from code 0 at the
+* operating point. VREF takes several microseconds to recover from each code
+* change, so every code is held 16 us and measured over its last quarter.
+.param slot=16u edge=10n
+.csparam slot={slot}
+vcode0 code0 0 pulse(0 {vlogic} {slot} {edge} {edge} {slot - edge} {2*slot})
+vcode1 code1 0 pulse(0 {vlogic} {2*slot} {edge} {edge} {2*slot - edge} {4*slot})
+vcode2 code2 0 pulse(0 {vlogic} {4*slot} {edge} {edge} {4*slot - edge} {8*slot})
+vcode3 code3 0 pulse(0 {vlogic} {8*slot} {edge} {edge} {8*slot - edge} {16*slot})
+vcode4 code4 0 pulse(0 {vlogic} {16*slot} {edge} {edge} {16*slot - edge} {32*slot})
 rcode0 code0 trim0 1k
 rcode1 code1 trim1 1k
 rcode2 code2 trim2 1k
@@ -26,30 +29,23 @@ xgate 0 vth 0 0 sg13_hv_nmos w=4u l=1u
 
 .control
 save v(vth) v(vref)
+let stop = 32 * slot
+tran 0.1u $&stop
 let trip = vector(32)
+let drift = vector(32)
 let vref_low = 10
 let vref_high = -10
 let code = 0
 while code < 32
-  let bits = code
-  let level0 = vlogic*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let level1 = vlogic*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let level2 = vlogic*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let level3 = vlogic*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let level4 = vlogic*(bits - 2*floor(bits/2))
-  alter vcode0 dc = level0
-  alter vcode1 dc = level1
-  alter vcode2 dc = level2
-  alter vcode3 dc = level3
-  alter vcode4 dc = level4
-  tran 0.2u 10u
-  meas tran vth_end avg v(vth) from=8u to=10u
-  meas tran vref_end avg v(vref) from=8u to=10u
+  let window_from = (code + 0.75) * slot
+  let window_to = (code + 1) * slot
+  meas tran vth_end avg v(vth) from=$&window_from to=$&window_to
+  meas tran vref_end avg v(vref) from=$&window_from to=$&window_to
   let trip[code] = vth_end - vref_end
+  let early_from = (code + 0.5) * slot
+  meas tran vth_early avg v(vth) from=$&early_from to=$&window_from
+  meas tran vref_early avg v(vref) from=$&early_from to=$&window_from
+  let drift[code] = trip[code] - (vth_early - vref_early)
   if vref_end < vref_low
     let vref_low = vref_end
   end
@@ -68,11 +64,13 @@ if vref_low > 0.5 & vref_high < 1.5
   let trip_at_code0_mv = 1e3*trip[0]
   let trip_at_code31_mv = 1e3*trip[31]
   let vref_v = vref_end
+  let window_drift_uv = 1e6*vecmax(abs(drift))
   print step_max_mv
   print step_min_mv
   print trip_at_code0_mv
   print trip_at_code31_mv
   print vref_v
+  print window_drift_uv
 else
   echo "vref outside 0.5 to 1.5 v: no figures"
 end
