@@ -1,7 +1,7 @@
 CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
 
-.PHONY: all build burst test signoff sim clean
+.PHONY: all build burst test signoff sim clean crossings
 
 all: build burst
 
@@ -25,3 +25,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# shortest benches at the corner crossings, outside CI
+crossings: build
+	tclsh bench/crossings.tcl
