@@ -23,6 +23,11 @@ point and the state that the stage reached by itself 30 us after READY.
 Run with ``signoff sim signoff/dogwatch.toml loop noise --corner
 tt,slow_cold,fast_hot`` on the schematic, no log had a fallback.
 
+The deck also held the comparator's latch at its idle state with a
+nodeset. That was a forced value, so it was removed. The operating point
+is then found by dynamic gmin stepping at every corner, and every figure
+below stayed the same to the last printed digit.
+
 .. list-table::
    :header-rows: 1
 
