@@ -158,7 +158,8 @@ proc crossings::report {path} {
     append text "not fail the target.\n\n"
     append text "Passives bcs are the kit's low resistance and low capacitance, wcs the high\n"
     append text "ones. The HBT corner follows the transistors. VDDL is the logic rail of the\n"
-    append text "transistor corner.\n\n"
+    append text "transistor corner. The trim search inside the burst and ripple benches runs at\n"
+    append text "27 C and 2.8 V at every crossing, as it does in CI.\n\n"
 
     append text "Rows\n----\n\n"
     set names [lmap crossing $crossings {lindex $crossing 0}]
@@ -219,7 +220,9 @@ proc crossings::report {path} {
     append text [table {Crossing Conditions Command Date Minutes} $lines]
 
     append text "Figures\n-------\n\n"
-    append text "Every figure that the benches printed, by bench.\n\n"
+    append text "Every figure that the benches printed, by bench. A bench that failed prints\n"
+    append text "none, and a figure that a bench prints only under some conditions (such as\n"
+    append text "``ready_us`` once READY is up within the run) is marked as not printed.\n\n"
     foreach bench $benches {
         append text "$bench\n[string repeat ~ [string length $bench]]\n\n"
         set figure_names {}
@@ -243,7 +246,7 @@ proc crossings::report {path} {
                 } elseif {[dict exists $run figures $bench $figure]} {
                     lappend line [dict get $run figures $bench $figure]
                 } else {
-                    lappend line "failed"
+                    lappend line "not printed"
                 }
             }
             lappend lines $line
