@@ -53,7 +53,8 @@ let amp_step_mv = abs(amp_at_ready - vref_at_ready) * 1e3
 * just below its end.
 let vddl_low = min(1.08, 0.999 * vlogic)
 meas tran vddl_up when v(vddl)=$&vddl_low rise=1
-meas tran reset_off when v(rst_n)=0.54 rise=1
+let reset_level = 0.5 * vlogic
+meas tran reset_off when v(rst_n)=$&reset_level rise=1
 let judged_from = max(vddl_up, reset_off)
 let rx_margin = v(rx_n) - 0.5 * v(vddl)
 meas tran margin_min min rx_margin from=$&judged_from to=400u

@@ -92,24 +92,24 @@ Runs
      - Minutes
    * - fast_low_supply
      - ff, 70 C, 2.0 V, VDDL 1.32 V, passives bcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 1 --out build/crossings/fast_low_supply``
-     - 2026-12-25 03:45 UTC
-     - 7.6
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/fast_low_supply``
+     - 2026-12-25 03:59 UTC
+     - 6.5
    * - slow_high_supply
      - ss, 0 C, 2.8 V, VDDL 1.08 V, passives wcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 1 --out build/crossings/slow_high_supply``
-     - 2026-12-25 03:31 UTC
-     - 7.8
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 2 --out build/crossings/slow_high_supply``
+     - 2026-12-25 04:05 UTC
+     - 7.7
    * - slow_fast_passives
      - ss, 0 C, 2.0 V, VDDL 1.08 V, passives bcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 1 --out build/crossings/slow_fast_passives``
-     - 2026-12-25 03:39 UTC
-     - 9.3
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 2 --out build/crossings/slow_fast_passives``
+     - 2026-12-25 04:13 UTC
+     - 8.1
    * - fast_slow_passives
      - ff, 70 C, 2.8 V, VDDL 1.32 V, passives wcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 1 --out build/crossings/fast_slow_passives``
-     - 2026-12-25 03:48 UTC
-     - 7.5
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 2 --out build/crossings/fast_slow_passives``
+     - 2026-12-25 04:21 UTC
+     - 6.2
 
 Figures
 -------
