@@ -1,7 +1,7 @@
 CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
 
-.PHONY: all build burst test signoff sim overload-chain clean
+.PHONY: all build burst test signoff sim overload-chain crossings clean
 
 all: build burst
 
@@ -30,3 +30,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# shortest benches at the corner crossings, outside CI
+crossings: build
+	tclsh bench/crossings.tcl
