@@ -58,7 +58,8 @@ proc bench::header {args} {
 
 # one batch run; any error line, a non-zero exit, a missing log or an
 # operating point that fell back to a transient one fails
-proc bench::ngspice {deck} {
+# one ngspice run of a deck; any error line, or no analysis, fails
+proc bench::run_deck {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         if {![file exists $log]} {
@@ -74,10 +75,33 @@ proc bench::ngspice {deck} {
     if {![regexp {Doing analysis at TEMP|No\. of Data Rows} $text]} {
         error "bench: ngspice ran no analysis on $deck (see $log)"
     }
+    return $text
+}
 
-    # a failed operating point silently becomes a transient one, which may
-    # start the chain from a wrong state
+# A failed operating point silently becomes a transient one, which may start
+# the chain from a wrong state, so it fails the run. Before that, a deck that
+# fell back is run again from each other Newton start that it names in a
+# "*@start .nodeset ..." comment (bench::held_latches writes them): a
+# nodeset is only a first guess, so what converges is the circuit's own
+# operating point. The log of each run that fell back is kept as
+# DECK.fallbackN.log, and the deck is left with the start that converged.
+proc bench::ngspice {deck} {
+    set text [run_deck $deck]
+    set original [slurp $deck]
+    set starts [regexp -all -inline -line {^\*@start .*$} $original]
+    set tried 0
+    while {[regexp {Transient op started} $text] && $tried < [llength $starts]} {
+        set line [lindex $starts $tried]
+        incr tried
+        file rename -force [file rootname $deck].log [file rootname $deck].fallback$tried.log
+        spit $deck [string map [list $line [string range $line 8 end]] $original]
+        set text [run_deck $deck]
+    }
     if {[regexp {Transient op started} $text]} {
+        set log [file rootname $deck].log
+        if {$tried} {
+            error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)"
+        }
         error "bench: the operating point of $deck fell back to a transient one (see $log)"
     }
     return $text
@@ -218,9 +242,19 @@ proc bench::strobed_bits {strobe bit} {
 }
 
 # .ic lines that hold READY low and every latch of the analog chain in its
-# state for the operating point; the transient releases them at t = 0
+# state for the operating point; the transient releases them at t = 0.
+# From Newton's all-zero start, gmin and source stepping failed on about one
+# trim code in ten at slow_cold and a few at tt (the held stage closes a
+# high-gain loop through the weakly-on hold switches), so two more starts
+# follow as "*@start" comments for bench::ngspice: the reference running and
+# its timer expired, then also the stage's nodes at VREF's level. In a run of
+# every code at the three corners, no code fell back from all three starts.
 proc bench::held_latches {prefix} {
     set text ".ic v(${prefix}ready)=0 v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
+    set core "v(${prefix}bp)={vdd-0.75} v(${prefix}bn)=0.6 v(${prefix}vref)=0.9 v(${prefix}xref.rt)={vdd}"
+    set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9 v(${prefix}xfb.sn)=0.9 v(${prefix}xfb.sp)=0.9"
+    append text "*@start .nodeset $core\n"
+    append text "*@start .nodeset $core $stage\n"
     for {set bit 0} {$bit < 5} {incr bit} {
         append text ".ic v(${prefix}xth.s$bit)={vdd*trim$bit} v(${prefix}xth.sb$bit)={vdd*(1-trim$bit)}\n"
     }

@@ -2,7 +2,6 @@ loop: baseband stage loop gain by Tian's double injection at the amplifier outpu
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
 .include ../cells/dw_ota.spice
-.include ../cells/dw_comparator.spice
 .param vdd=2.8 vlogic=1.2
 .param vdet=0.6
 
@@ -18,10 +17,12 @@ iprobe 0 amp dc 0 ac 0
 * Noiseless DC paths across the pseudo-resistors, which pass femtoamperes
 * once the hold switches are open. With 100 Gohm Newton, gmin and source
 * stepping all failed at fast_hot, even from a full nodeset of the solved
-* circuit, so 10 Gohm is used. At the unity-gain frequency that is still
-* 1000 times the impedance of Cf.
-raidn inn amp 10g noisy=0
-raidp inp vref 10g noisy=0
+* circuit; with 10 Gohm they failed there too once the INP pseudo-resistor
+* turned round and the hold switches became pairs. 1 Gohm converges at
+* every corner, and at the unity-gain frequency it is still 100 times the
+* impedance of Cf.
+raidn inn amp 1g noisy=0
+raidp inp vref 1g noisy=0
 
 * detector outputs: 300 kohm of rhigh at tt and 0.2 pF each
 vdp sp 0 {vdet}
@@ -31,13 +32,15 @@ vdn sn 0 {vdet}
 xrdn sn detn 0 rhigh w=0.5u l=101.5u
 xcdn detn 0 cap_cmim w=11.5u l=11.5u
 
-* comparator as the load, its threshold at VREF
-vddl vddl 0 {vlogic}
-xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator
+* the comparator's input capacitance as the load, as in the noise bench.
+* With dw_comparator itself, its hysteresis latch and READY gate were free
+* in the op and AC runs, which have no .ic, and Newton, gmin and source
+* stepping failed at slow_cold and fast_hot, leaving READY low.
+xcl amp 0 cap_cmim w=4.42u l=4.42u
 
-* the transient starts as a power-up ends: READY and the comparator's latch
-* held for its operating point and released at t = 0
-.ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
+* the transient starts as a power-up ends: READY held for its operating
+* point and released at t = 0
+.ic v(ready)=0
 
 .control
 save v(amp) v(vref) v(ready) i(vprobe)

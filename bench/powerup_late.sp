@@ -38,12 +38,17 @@ aout [d_wake d_strobe d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 
 .control
 save v(wake_out) v(strobe_out) v(rx_n) v(vddl) v(rst_n) v(xa.ready) v(xa.amp) v(xa.vref)
-tran 20n 400u uic
+* 50 ns maximum step: with the step left free, the late-VDDL deck stopped on
+* "timestep too small" as VDDL ramped through the comparator's output stage
+tran 20n 400u 0 50n uic
 meas tran false_wakes max v(wake_out) from=0 to=400u
 meas tran strobes_max max v(strobe_out) from=0 to=400u
 meas tran ready_at when v(xa.ready)=1.0 rise=1
-meas tran amp_at_ready find v(xa.amp) when v(xa.ready)=1.0 rise=1
-meas tran vref_at_ready find v(xa.vref) when v(xa.ready)=1.0 rise=1
+* AMP minus VREF 1 us before READY rises, the state that the hold left:
+* at the crossing itself READY's 2 ns edge kicks AMP for tens of ns
+let held_at = ready_at - 1u
+meas tran amp_at_ready find v(xa.amp) at=held_at
+meas tran vref_at_ready find v(xa.vref) at=held_at
 let ready_us = (ready_at - 5e-6) * 1e6
 let amp_step_mv = abs(amp_at_ready - vref_at_ready) * 1e3
 

@@ -29,11 +29,12 @@ rtr4 tr4 t4 1k
 
 .include terminated.inc
 
-* second chain as the reference of the hold shift, its READY held low
-* through 10 ohm to ground against the current that dw_reference's
-* output stage sources
+* second chain as the reference of the hold shift, held as before READY:
+* R1, the first stage of dw_reference's READY buffer, is tied to ground
+* through 10 ohm, so that READY stays low and the hold switches stay
+* closed, with no fight against the buffer's strong last stage
 xb vbat 0 vddl rfin_b t0 t1 t2 t3 t4 rx_b dw_analog
-rhold xb.ready 0 10
+rhold xb.xref.r1 0 10
 rsrc_b src_b 0 50
 lcoil_b src_b coil_b {lmatch_l}
 rcoil_b coil_b rfin_b {lmatch_r}
@@ -58,7 +59,9 @@ aout [d_wake d_strobe d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 
 .control
 save v(wake_out) v(rx_n) v(vddl) v(xa.ready) v(xa.amp) v(xa.vref) v(xb.ready) v(xb.amp) v(xb.vref)
-tran 20n 400u uic
+* 50 ns maximum step: with the step left free, the late-VDDL deck stopped on
+* "timestep too small" as VDDL ramped through the comparator's output stage
+tran 20n 400u 0 50n uic
 meas tran false_wakes max v(wake_out) from=0 to=400u
 meas tran ready_at when v(xa.ready)=1.0 rise=1
 meas tran rx_min min v(rx_n) from=2u to=400u

@@ -31,12 +31,13 @@ XCR VREF VSS cap_cmim w=40u l=40u $ 2.4 pf
 * ready is high, so the slow crossing draws no crowbar current and the chain has no static
 * current once rt has reached vbat.
 * ci holds rn at vbat and co holds ready at 0 while the supply ramps. the two leakers give rt
-* and rn a defined level, and ready stays low, if the core never starts.
+* and rn a defined level, and ready stays low, if the core never starts. a 4u/0.45u leaker on rt
+* leaked as much as mr supplies at fast_hot, and rt had a second rest at 0.2 to 0.5 v with ready low.
 XMR RT BP VBAT VBAT sg13_hv_pmos w=0.5u l=18u $ about i_u/18: ready comes once the threshold string and vref have settled
 XCT RT VSS cap_cmim w=19u l=19u
-XMRL RT VSS VSS VSS sg13_hv_nmos w=4u l=0.45u $ off, leaks more than mr with bp at vbat
+XMRL RT VSS VSS VSS sg13_hv_nmos w=1u l=2u $ off, leaks more than mr with bp at vbat, far less than mr's i_u/18
 XMRS RS BP VBAT VBAT sg13_hv_pmos w=1u l=4u
-XMRE RN R1 RS VBAT sg13_hv_pmos w=1u l=1u
+XMRE RN READY RS VBAT sg13_hv_pmos w=1u l=1u
 XMRN RN RT VSS VSS sg13_hv_nmos w=1u l=4u
 XCI VBAT RN cap_cmim w=5u l=5u
 XMNL RN VBAT VBAT VBAT sg13_hv_pmos w=4u l=0.45u $ off, leaks more than mrn
@@ -45,10 +46,22 @@ XMON R1 RN VSS VSS sg13_hv_nmos w=1u l=1u
 
 * ready buffer, for an edge of about 2 ns: on an edge of tens to hundreds of
 * nanoseconds the hold switches in dw_feedback leave unequal charge on inn and
-* inp, up to 0.5 mV at amp. xmre takes r1, since ready's fast edge kicks rn back.
+* inp, up to 0.5 mV at amp.
+* the last stage runs from vbf, vbat through 2 mohm into 2 pf: its edge comes
+* from the 2 pf reservoir in 2 ns (ready dips to 2.46 v and recovers at tt),
+* while a vbat ripple edge reaches ready only through the 4 us filter. the
+* hold switches couple ready into amp through their gate-to-well capacitance,
+* and with ready on vbat that put 2 ns ripple edges on amp (about 6 mv with
+* 2 um switches).
+* xmre takes ready, so that the benches' hold of ready for the operating point
+* also opens the start-up latch (rn, r1, xmre); taking r1, it left that latch
+* free and the operating point of the trim trials failed at some codes. with the
+* last stage on vbf, ready's edge no longer kicks rn back through xmre.
 XMP2 R2 R1 VBAT VBAT sg13_hv_pmos w=1u l=0.45u
 XMN2 R2 R1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMP3 READY R2 VBAT VBAT sg13_hv_pmos w=4u l=0.45u
+XRF VBAT VBF VSS rhigh w=0.5u l=614u $ 2 mohm, carries no static current
+XCF VBF VSS cap_cmim w=37u l=37u $ 2 pf, 50 times the load of ready; 1 pf left 0.118 mv of hold shift at fast_hot
+XMP3 READY R2 VBF VBF sg13_hv_pmos w=4u l=0.45u
 XMN3 READY R2 VSS VSS sg13_hv_nmos w=2u l=0.45u
 XCO READY VSS cap_cmim w=5u l=5u
 .ends dw_reference

@@ -6,7 +6,9 @@ specification, with concrete cases worked at the worst corner. Each finding
 below was fixed in the plan, and the last column names the bench or run that
 covers it. Benches are run by ``signoff run signoff/dogwatch.toml`` in CI
 unless the row says otherwise. Cases S1 and S2 come from a second reading of
-the plan, made after the first cut was under way.
+the plan, made after the first cut was under way, and cases F1 to F6 from a
+review of the first cut's runs. Their figures are in the README, from the CI
+run of the commit that added these rows, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,8 @@ the plan, made after the first cut was under way.
      - 1.6 mV step from a current mixed from a PTAT share and a Vgs/R share,
        large mirror devices, one code map (code 0 highest).
      - threshold bench at every corner (row ``threshold_step``), trim bench,
-       burst bench at fast_hot. The 3-sigma step over mismatch is not run yet.
+       burst bench at fast_hot; the threshold bench over 20 mismatch samples
+       at tt (row ``threshold_step_mismatch``, statistic 3sigma), in CI.
    * - R4
      - RX high for carrier after a single VDDL inverter read an unpowered
        cell side as carrier, so a supply ramp with CODE 0xF0 or 0xFF woke the
@@ -51,8 +54,11 @@ the plan, made after the first cut was under way.
      - false wake
      - Comparator output high for carrier and held low until READY, RX_N
        from the VDDL inverter, correlator arms after 8 idle samples.
-     - powerup bench with CODE 0xFF at every corner (row ``false_wakes``).
-       CODE 0xF0 and the other ramp order are not run yet.
+     - powerup bench with CODE 0xFF at every corner (row ``false_wakes``);
+       ``powerup_f0`` with CODE 0xF0 (rows ``false_wakes_f0``,
+       ``powerup_quiet_f0``) and ``powerup_late`` with the cell up first and
+       VDDL later, the correlator in reset until VDDL is up (rows
+       ``false_wakes_late``, ``powerup_quiet_late``), every corner, in CI.
    * - R5
      - TRIM = 00000 put the trip point below rest, so the comparator sat
        high with no RF and CODE 0xFF woke the part before trim.
@@ -68,7 +74,7 @@ the plan, made after the first cut was under way.
      - Hold switches short INN to AMP and INP to VREF until READY, and READY
        also holds the comparator's output low.
      - powerup bench prints ``ready_us`` and ``amp_step_mv`` (AMP minus VREF
-       when READY rises).
+       1 us before READY rises).
    * - R7
      - 30 flops at 800 kHz draw about 0.72 uA from VDDL, and d_cosim draws
        nothing, so the current bench would leave the correlator out.
@@ -102,10 +108,12 @@ the plan, made after the first cut was under way.
        pseudo-resistor (time constant of seconds at tt), so a code found
        shortly after READY carries a shift that later fades.
      - trim error up to several mV
-     - Not built yet: trim only after five high-pass time constants from
-       READY, run powerup at the trimmed code, and add a row limiting AMP's
-       shift when the switches open.
-     - pending; the powerup bench prints ``amp_step_mv`` at TRIM = 00000.
+     - The charge is cut at its cause (case F1), so that a code found soon
+       after READY holds: the shift that opening the switches leaves at AMP
+       is held to 0.15 mV, against a trim error of 1.5 mV. Trimming only
+       after five high-pass time constants (seconds) was not taken.
+     - ``powerup_trimmed`` at trim code 14, every corner (row
+       ``hold_shift``), in CI; see F1.
    * - S2
      - The stretched tail of a final 1 starts a false frame in two thirds of
        clock phases, and the next code is split between frames.
@@ -114,3 +122,77 @@ the plan, made after the first cut was under way.
        first bit, since valid codes start with a 1.
      - correlator testbench (``make rtl-test``): a code that follows another
        ending in 1, with a 0.85 us carrier tail, 40 us later.
+   * - F1
+     - Measured on the first cut: AMP is 0.45 to 0.66 mV off when READY
+       rises, and that charge decays through the pseudo-resistors over
+       seconds, after the trim has absorbed it. With the worst trim error of
+       1.12 mV the trip point can end 1.8 mV off target.
+     - trim row missed in use
+     - READY rises in 2 ns through a buffer in dw_reference whose last stage
+       runs from a filtered VBAT (2 Mohm into 2 pF). The hold switches are
+       pairs of 0.3/2 um pMOS on each side. Dummies, nMOS switches and wells
+       on INN and INP were tried and are recorded, with their figures, in
+       the failure note on hold-switch charge.
+     - ``powerup_trimmed`` (row ``hold_shift``: AMP minus VREF 20 us after
+       READY against a second chain held before READY, trim code 14) at
+       every corner, in CI; the README gives it beside the worst trim error.
+   * - F2
+     - The settle bench drove READY from an ideal PWL source, which stands
+       between dw_reference and dw_feedback.
+     - bench not of the IP
+     - READY comes from dw_reference in every bench, held low for the
+       operating point and released at t = 0, as in the chain benches.
+     - settle bench at every corner (rows ``settling``, ``amp_offset``), in
+       CI; loop, noise and overload take READY the same way.
+   * - F3
+     - At fast_hot the loop bench's operating point came only from the
+       transient fallback, so its phase margin was taken around a state not
+       shown to be the circuit's own.
+     - stability not shown at one corner
+     - The loop bench loads AMP with the comparator's input capacitance, as
+       the noise bench does (dw_comparator's latches were free in the
+       operating point), uses 1 Gohm DC paths across the pseudo-resistors,
+       and prints ``op_shift_mv``, the operating point against the state
+       that a transient from the held power-up reaches by itself. In
+       dw_reference a timer leaker that leaked as much as the timer's
+       charging current at fast_hot, which gave a second DC rest with READY
+       low, is now 1/2 um.
+     - loop bench at every corner (row ``phase_margin``), in CI, whose logs
+       have no fallback note.
+   * - F4
+     - Measured on the schematic at tt: after a -20 dBm carrier for 80 us
+       AMP rested 36.5 mV below VREF and returned with a time constant of
+       about 1.3 s, so -45 dBm bits 0.4 and 1.4 ms later stayed below VTH.
+     - missed wakes for seconds after a strong carrier
+     - The INP pseudo-resistor has its gate and well on INP, so that both
+       stay off in the direction an overload drives them, and the hold
+       switches are series pairs, which cut their leakage with AMP at the
+       rail (failure note on the baseline after a strong carrier).
+     - overload bench (row ``overload_recovery``: AMP within 2 mV of its rest
+       0.5 ms after a 0.25 V, 80 us step at DETP) at every corner, in CI;
+       ``make overload-chain CORNER=...`` with -20 dBm for 80 us and the
+       wake code at -45 dBm 0.5 ms later, outside CI, recorded in the
+       README.
+   * - F5
+     - Under the 50 mV square ripple AMP jumped about 7 mV above VREF at each
+       rising VBAT edge and reached VTH at slow_cold; the ripple row held only
+       because the comparator cannot follow so short a spike.
+     - binding ripple row rests on an unmeasured property
+     - Three coupling paths were cut: the output current source M7 of dw_ota
+       (gate overlap and drain junction into AMP, now a fifth of the width
+       with its own diode), the tail source M5 (TAIL moved INN and INP
+       through the pair's gates, now 200 fF from TAIL to VSS), and READY,
+       which sat on VBAT and reached AMP through the hold switches'
+       gate-to-well capacitance (its last stage now runs from the filtered
+       VBF). The comparator's own share of about 1.5 mV remains (failure
+       note on the AMP spike).
+     - ripple bench at every corner, in CI: rows ``ripple_margin`` (VTH minus
+       the peak of AMP at least 2 mV under 50 mV) and ``ripple_double`` (no
+       toggle at 100 mV, same code).
+   * - F6
+     - The burst bench took about 15 minutes of one core at each corner,
+       trim included, against a budget of 8 minutes.
+     - CI time
+     - Measured from the CI log of this commit; see the README and the
+       pending list.
+     - the burst bench's run time in the CI log at each corner.

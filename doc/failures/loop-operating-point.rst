@@ -47,3 +47,18 @@ below stayed the same to the last printed digit.
      - 0.014
      - 0.029
      - 0.050
+
+With the merged repairs of dw_feedback and dw_reference the loop bench fell
+back again at fast_hot and slow_cold, and three causes were found on scratch
+copies of the deck. The 10 Gohm paths no longer converged at fast_hot with
+the turned INP pseudo-resistor and the paired hold switches; 1 Gohm does,
+still 100 times the impedance of Cf at the unity-gain frequency.
+dw_comparator, the deck's load, brought its hysteresis latch and READY gate
+into an operating point that has no ``.ic``; the deck now loads AMP with the
+comparator's input capacitance, as the noise bench does. And dw_reference's
+timer leaker XMRL (4/0.45 um) leaked at fast_hot as much as the timer's
+charging current, so RT had a second DC rest at 0.2 to 0.5 V with READY
+low, which the operating point found; XMRL is now 1/2 um. The figures of
+``signoff sim signoff/dogwatch.toml loop --corner CORNER`` after these
+changes: phase margin 95.8, 97.4 and 92.6 degrees and op_shift_mv 0.33,
+0.40 and 0.41 at tt, slow_cold and fast_hot, with no fallback in any log.

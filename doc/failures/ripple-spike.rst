@@ -45,3 +45,14 @@ margin is 4.41 mV at tt, 4.15 mV at slow_cold and 4.58 mV at fast_hot
 (before: 0.83, -0.01 and 1.44 mV), from
 ``signoff sim signoff/dogwatch.toml ripple --corner CORNER`` on the
 schematic. The comparator's own share of about 1.5 mV remains.
+
+The repair of the hold switches (see the note on hold-switch charge) brought
+a third path. READY was then driven by a 4 um pMOS straight from VBAT, and
+the hold switches' gates on READY coupled each VBAT edge into AMP and VREF
+through their gate-to-well capacitance, the wells being on AMP and VREF.
+With 2 um switches a one-edge stage deck gave 6.2 mV at AMP against 2.2 mV
+before, and the ripple margin fell to 2.8 mV at tt. The last stage of
+READY's buffer now runs from VBF, VBAT through 2 Mohm into 2 pF, so a
+ripple edge reaches READY only through that filter: the one-edge deck gives
+2.1 mV at tt, 2.2 mV at slow_cold and 2.2 mV at fast_hot with the 2 um
+switches.

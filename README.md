@@ -5,7 +5,7 @@ SoC on IHP SG13G2. It detects an 8-bit on-off keyed wake-up code on the
 403 MHz telemetry carrier at -45 dBm and 100 kb/s and asserts `WAKE` when the
 code set on its pins arrives. The analog chain runs from the lithium-iodine
 cell (2.0 to 2.8 V) on sg13_hv devices, rhigh, rsil and cap_cmim, and draws
-about 2.2 uA at typical. The correlator and the comparator's output inverter
+about 2.3 uA at typical. The correlator and the comparator's output inverter
 run from the SoC's always-on 1.2 V rail.
 
 ```
@@ -87,6 +87,8 @@ lists every part of the specification that is not built yet.
 | `make build` | the correlator's vvp for d_cosim and its standard-cell gate netlist |
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
+| `make crossings` | the shortest benches at the four corner crossings, outside CI (about 35 min on 2 cores); writes `doc/crossings.rst` |
+| `make overload-chain CORNER=tt` | -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later, whole chain, outside CI (over an hour of one core) |
 | `tclsh design/ota_sizing.tcl` | gm/ID tables and the amplifier's sizing (about 95 s) |
 | `bash .ci/run` | what CI runs |
 
@@ -112,7 +114,7 @@ lists every part of the specification that is not built yet.
 | dw_reference | `cells/dw_reference.spice` | 0.34 uA |
 | dw_detector | `cells/dw_detector.spice` | 0.30 uA |
 | dw_feedback | `cells/dw_feedback.spice` | none |
-| dw_ota | `cells/dw_ota.spice` | 1.10 uA |
+| dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode |
 | dw_threshold | `cells/dw_threshold.spice` | 0.20 uA |
 | dw_comparator | `cells/dw_comparator.spice` | 0.16 uA |
 | dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle |
@@ -121,7 +123,9 @@ lists every part of the specification that is not built yet.
 block currents come from hand runs of each block's schematic at tt: the
 detector's with an ideal 50 nA bias in place of dw_reference, the
 correlator's from its gate netlist on the kit's transistors with the clock
-running. Together they agree with the current bench's 2.22 uA. The production trim is `trim/trim.tcl`, and its trials in
+running. Those hand runs predate the output diode that dw_ota gained for
+the ripple repair, whose I_u is taken from the sizing and was not run on
+its own; the current bench gives 2.32 uA at tt for the whole chain. The production trim is `trim/trim.tcl`, and its trials in
 simulation are `trim/sim.tcl`. The design review and its coverage are in
 `doc/design_review.rst`, and each design failure met so far has a note in
 `doc/failures/`.
@@ -135,7 +139,11 @@ A^2/(4 n^2 Ut) for a gate amplitude A, while the replica arm cancels supply
 and temperature. The baseband stage amplifies DETP minus DETN by ten around
 VREF. The comparator trips when AMP exceeds VTH, which the trim places 7 mV
 above rest. READY holds the comparator's output low and the stage's inputs
-shorted until about 110 us after the supply is up (tt).
+shorted until about 110 us after the supply is up (tt). READY rises in
+about 2 ns from a buffer whose last stage runs from VBAT through 2 Mohm into
+2 pF, so that the hold switches open fast, leaving AMP within 0.15 mV of
+where they held it, while supply ripple reaches their gates only through
+that filter.
 
 TRIM = 00000 places the trip point about 30 mV above rest, and each higher
 code lowers it by 1.6 mV. The production trim holds the part at 27 C and
