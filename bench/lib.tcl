@@ -243,16 +243,17 @@ proc bench::strobed_bits {strobe bit} {
 
 # .ic lines that hold READY low and every latch of the analog chain in its
 # state for the operating point; the transient releases them at t = 0.
-# From Newton's all-zero start, gmin and source stepping failed on about one
-# trim code in ten at slow_cold and a few at tt (the held stage closes a
-# high-gain loop through the weakly-on hold switches), so two more starts
-# follow as "*@start" comments for bench::ngspice: the reference running and
-# its timer expired, then also the stage's nodes at VREF's level. In a run of
-# every code at the three corners, no code fell back from all three starts.
+# Two more Newton starts follow as "*@start" comments for bench::ngspice:
+# the reference running and its timer expired, then also the stage's nodes
+# at VREF's level. With the hold switches in series pairs the held stage fell
+# back from the all-zero start at about one trim code in ten; the single
+# switches that replaced them solved every code at tt and slow_cold from it,
+# and the other starts stay as a second chance (failure note on the trim
+# operating point).
 proc bench::held_latches {prefix} {
     set text ".ic v(${prefix}ready)=0 v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
     set core "v(${prefix}bp)={vdd-0.75} v(${prefix}bn)=0.6 v(${prefix}vref)=0.9 v(${prefix}xref.rt)={vdd}"
-    set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9 v(${prefix}xfb.sn)=0.9 v(${prefix}xfb.sp)=0.9"
+    set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9"
     append text "*@start .nodeset $core\n"
     append text "*@start .nodeset $core $stage\n"
     for {set bit 0} {$bit < 5} {incr bit} {

@@ -37,16 +37,16 @@ XRN INN AMP AMP AMP sg13_hv_pmos w=0.3u l=10u
 XRP VREF INP INP INP sg13_hv_pmos w=0.3u l=10u
 
 * hold switches, on while READY is low
-* Two in series a side: with AMP at the rail a single short switch sees no
-* gate drive and leaks 6 pA out of INN at 70 C, which moves the charge on
-* Cf by over 10 mV in an 80 us overload. 2 um long: the shift that opening
-* them leaves at AMP fell from 0.17 to 0.10 mV at fast_hot from 1 to 2 um,
-* and grows again at ss from 3 um, where they conduct weakly on a 2.0 V cell.
+* One 0.3/2 um pMOS a side. With AMP at the rail a 0.45 um switch sees no
+* gate drive and leaks 6 pA out of INN at 70 C, which moved the charge on Cf
+* by over 10 mV in an 80 us overload; 2 um leaks a fraction of that. The
+* length also cuts the shift that opening them leaves at AMP (0.17 mV at
+* fast_hot with 1 um pairs, 0.14 with 2 um). Pairs in series were tried:
+* their floating middle node made the held operating point of the trim
+* trials fail at about one code in ten.
 * Wells on AMP and VREF, the nodes that hold them; READY's edge reaches AMP
 * through their gate-to-well capacitance, so READY rises from a filtered
 * VBAT in dw_reference.
-XSN1 INN READY SN AMP sg13_hv_pmos w=0.3u l=2u
-XSN2 SN READY AMP AMP sg13_hv_pmos w=0.3u l=2u
-XSP1 INP READY SP VREF sg13_hv_pmos w=0.3u l=2u
-XSP2 SP READY VREF VREF sg13_hv_pmos w=0.3u l=2u
+XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=2u
+XSP INP READY VREF VREF sg13_hv_pmos w=0.3u l=2u
 .ends dw_feedback

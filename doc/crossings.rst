@@ -39,28 +39,28 @@ Rows
    * - ``ripple``
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
-     - met: 0 edges (at most 0)
+     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
      - met: 0 edges (at most 0)
    * - ``settling``
-     - met: 1.81331 us (at most 5)
-     - met: 4.14413 us (at most 5)
-     - met: 2.10093 us (at most 5)
-     - met: 3.56773 us (at most 5)
+     - met: 1.83632 us (at most 5)
+     - met: 4.18894 us (at most 5)
+     - met: 2.12566 us (at most 5)
+     - met: 3.6062 us (at most 5)
    * - ``phase_margin``
-     - met: 92.37551 deg (at least 60)
-     - met: 98.47673 deg (at least 60)
-     - met: 94.13128 deg (at least 60)
-     - met: 96.79187 deg (at least 60)
+     - met: 92.24343 deg (at least 60)
+     - met: 97.9294 deg (at least 60)
+     - met: 93.83521 deg (at least 60)
+     - met: 96.37864 deg (at least 60)
    * - ``startup``
-     - met: 21.1527 us (at most 50)
-     - met: 18.31784 us (at most 50)
-     - met: 26.16839 us (at most 50)
-     - met: 19.04117 us (at most 50)
+     - met: 21.15266 us (at most 50)
+     - met: 18.31931 us (at most 50)
+     - met: 26.15847 us (at most 50)
+     - met: 19.04374 us (at most 50)
    * - ``input_resistance``
      - met: 226.1441 kohm (at least 50)
      - met: 405.2252 kohm (at least 50)
      - met: 263.8897 kohm (at least 50)
-     - met: 346.3814 kohm (at least 50)
+     - met: 346.3813 kohm (at least 50)
    * - ``gate_ratio``
      - met: 0.9332406 (at least 0.9)
      - met: 0.9496595 (at least 0.9)
@@ -72,12 +72,29 @@ Rows
      - met: 1.751 mV (at most 2)
      - met: 1.4583 mV (at most 2)
    * - ``amp_offset``
-     - met: 0.4955835 mV (at most 10)
-     - met: 0.1721992 mV (at most 10)
-     - met: 0.2733401 mV (at most 10)
-     - met: 0.2999044 mV (at most 10)
+     - met: 1.599482 mV (at most 10)
+     - met: 0.7537812 mV (at most 10)
+     - met: 1.250131 mV (at most 10)
+     - met: 0.9810641 mV (at most 10)
+   * - ``ripple_margin``
+     - met: 4.408569 mV (at least 2)
+     - met: 3.985344 mV (at least 2)
+     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
+     - met: 5.195409 mV (at least 2)
+   * - ``ripple_double``
+     - met: 0 edges (at most 0)
+     - met: 0 edges (at most 0)
+     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
+     - met: 0 edges (at most 0)
 
 Every row of these benches was met at every crossing that ran.
+
+Failures:
+
+- ``build/crossings/slow_fast_passives/console.log: ripple: the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log``
+- ``build/crossings/slow_fast_passives/console.log: row ripple not measured``
+- ``build/crossings/slow_fast_passives/console.log: row ripple_margin not measured``
+- ``build/crossings/slow_fast_passives/console.log: row ripple_double not measured``
 
 Runs
 ----
@@ -93,23 +110,23 @@ Runs
    * - fast_low_supply
      - ff, 70 C, 2.0 V, VDDL 1.32 V, passives bcs
      - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/fast_low_supply``
-     - 2026-12-25 03:59 UTC
-     - 6.5
+     - 2026-12-25 07:18 UTC
+     - 4.7
    * - slow_high_supply
      - ss, 0 C, 2.8 V, VDDL 1.08 V, passives wcs
      - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 2 --out build/crossings/slow_high_supply``
-     - 2026-12-25 04:05 UTC
-     - 7.7
+     - 2026-12-25 07:23 UTC
+     - 5.5
    * - slow_fast_passives
      - ss, 0 C, 2.0 V, VDDL 1.08 V, passives bcs
      - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 2 --out build/crossings/slow_fast_passives``
-     - 2026-12-25 04:13 UTC
-     - 8.1
+     - 2026-12-25 07:28 UTC
+     - 6.3
    * - fast_slow_passives
      - ff, 70 C, 2.8 V, VDDL 1.32 V, passives wcs
      - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 2 --out build/crossings/fast_slow_passives``
-     - 2026-12-25 04:21 UTC
-     - 6.2
+     - 2026-12-25 07:35 UTC
+     - 9.9
 
 Figures
 -------
@@ -132,23 +149,23 @@ startup
    * - ``iref_end``
      - 9.1995e-08
      - 3.3292e-08
-     - 6.1449e-08
-     - 4.9687e-08
+     - 6.1441e-08
+     - 4.9688e-08
    * - ``iref_na``
      - 91.995
      - 33.292
-     - 61.449
-     - 49.687
+     - 61.441
+     - 49.688
    * - ``settle_time``
      - 2.1153e-05
-     - 1.8318e-05
-     - 2.6168e-05
-     - 1.9041e-05
+     - 1.8319e-05
+     - 2.6158e-05
+     - 1.9044e-05
    * - ``settle_us``
      - 21.153
-     - 18.318
-     - 26.168
-     - 19.041
+     - 18.319
+     - 26.158
+     - 19.044
    * - ``vbat_end``
      - 2
      - 2.8
@@ -156,24 +173,24 @@ startup
      - 2.8
    * - ``ready_end``
      - 2
-     - -1.4744e-11
-     - 2
-     - -2.73e-07
+     - 1.6142e-12
+     - 1.9841
+     - -2.4298e-08
    * - ``ready_time``
-     - 6.0653e-05
+     - 6.0368e-05
      - not printed
-     - 9.6624e-05
+     - 9.6271e-05
      - not printed
    * - ``ready_us``
-     - 60.653
+     - 60.368
      - not printed
-     - 96.624
+     - 96.271
      - not printed
    * - ``ready_ramp_v``
-     - 0.022955
-     - 0.031594
-     - 0.037248
-     - 0.020122
+     - 0.031811
+     - 0.044168
+     - 0.055664
+     - 0.026344
 
 input
 ~~~~~
@@ -214,45 +231,45 @@ settle
      - slow_fast_passives
      - fast_slow_passives
    * - ``rest``
-     - -0.00049558
-     - -0.0001722
-     - -0.00027334
-     - -0.0002999
+     - -0.0015995
+     - -0.00075378
+     - -0.0012501
+     - -0.00098106
    * - ``high``
-     - 0.19762
-     - 0.19819
-     - 0.19773
-     - 0.19814
+     - 0.19652
+     - 0.19761
+     - 0.19676
+     - 0.19747
    * - ``low``
-     - -0.00053658
-     - -0.00016592
-     - -0.00027411
-     - -0.00033183
+     - -0.0016343
+     - -0.00075449
+     - -0.0012544
+     - -0.0010113
    * - ``exit_up``
-     - 4.179e-05
-     - 4.41e-05
-     - 4.2076e-05
-     - 4.3526e-05
+     - 4.1821e-05
+     - 4.4155e-05
+     - 4.2106e-05
+     - 4.3579e-05
    * - ``exit_down``
-     - 6.1813e-05
-     - 6.4144e-05
-     - 6.2101e-05
-     - 6.3568e-05
+     - 6.1836e-05
+     - 6.4189e-05
+     - 6.2126e-05
+     - 6.3606e-05
    * - ``settling_us``
-     - 1.8133
-     - 4.1441
-     - 2.1009
-     - 3.5677
+     - 1.8363
+     - 4.1889
+     - 2.1257
+     - 3.6062
    * - ``amp_offset_mv``
-     - 0.49558
-     - 0.1722
-     - 0.27334
-     - 0.2999
+     - 1.5995
+     - 0.75378
+     - 1.2501
+     - 0.98106
    * - ``amp_step_mv``
      - 198.12
      - 198.36
      - 198.01
-     - 198.44
+     - 198.45
 
 loop
 ~~~~
@@ -266,45 +283,45 @@ loop
      - slow_fast_passives
      - fast_slow_passives
    * - ``rest_end``
-     - 0.88585
-     - 0.93182
-     - 0.98638
-     - 0.81545
+     - 0.88545
+     - 0.93155
+     - 0.986
+     - 0.81513
    * - ``vref_end``
      - 0.88634
      - 0.93199
      - 0.98665
-     - 0.81573
+     - 0.81572
    * - ``op_shift_mv``
-     - 0.13907
-     - 0.0065363
-     - 0.05492
-     - 0.026227
+     - 0.54073
+     - 0.27603
+     - 0.44438
+     - 0.33917
    * - ``op_ready_v``
      - 2
      - 2.8
      - 2
      - 2.8
    * - ``unity``
-     - 4.8439e+05
-     - 2.3399e+05
-     - 4.3057e+05
-     - 2.647e+05
+     - 4.877e+05
+     - 2.3484e+05
+     - 4.3296e+05
+     - 2.6588e+05
    * - ``phase_deg``
-     - -87.624
-     - -81.523
-     - -85.869
-     - -83.208
+     - -87.757
+     - -82.071
+     - -86.165
+     - -83.621
    * - ``phase_margin_deg``
-     - 92.376
-     - 98.477
-     - 94.131
-     - 96.792
+     - 92.243
+     - 97.929
+     - 93.835
+     - 96.379
    * - ``unity_gain_khz``
-     - 484.39
-     - 233.99
-     - 430.57
-     - 264.7
+     - 487.7
+     - 234.84
+     - 432.96
+     - 265.88
 
 threshold
 ~~~~~~~~~
@@ -380,24 +397,44 @@ ripple
      - slow_fast_passives
      - fast_slow_passives
    * - ``trim_code``
-     - 15
-     - 15
      - 16
+     - 16
+     - not printed
      - 15
    * - ``amp_pp_mv``
-     - 11.927
-     - 12.323
-     - 12.568
-     - 11.744
+     - 4.4582
+     - 3.7267
+     - not printed
+     - 3.4741
    * - ``vth_pp_mv``
-     - 4.1896
-     - 3.0801
-     - 3.992
-     - 3.2334
+     - 4.151
+     - 2.9704
+     - not printed
+     - 3.1091
+   * - ``amp_spike_mv``
+     - 2.6887
+     - 2.521
+     - not printed
+     - 2.4694
+   * - ``margin_mv``
+     - 4.4086
+     - 3.9853
+     - not printed
+     - 5.1954
    * - ``comparator_toggles``
      - 0
      - 0
+     - not printed
      - 0
+   * - ``margin_double_mv``
+     - 2.398
+     - 2.2024
+     - not printed
+     - 3.5067
+   * - ``toggles_double``
+     - 0
+     - 0
+     - not printed
      - 0
 
 burst
@@ -412,8 +449,8 @@ burst
      - slow_fast_passives
      - fast_slow_passives
    * - ``trim_code``
-     - 15
-     - 15
+     - 16
+     - 16
      - 16
      - 15
    * - ``decided_bits``
@@ -422,20 +459,20 @@ burst
      - 2
      - 2
    * - ``rfin_mv``
-     - 22.783
-     - 23.16
-     - 22.956
-     - 23.007
+     - 22.764
+     - 23.153
+     - 22.946
+     - 23
    * - ``det_mv``
-     - 2.8545
-     - 3.5032
-     - 3.3817
-     - 2.8803
+     - 2.9638
+     - 3.632
+     - 3.5214
+     - 2.9954
    * - ``amp_mv``
-     - 18.199
-     - 27.172
-     - 23.9
-     - 20.776
+     - 18.802
+     - 27.829
+     - 24.611
+     - 21.403
    * - ``bit_errors``
      - 0
      - 0

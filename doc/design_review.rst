@@ -130,7 +130,7 @@ run of the commit that added these rows, on the schematic.
      - trim row missed in use
      - READY rises in 2 ns through a buffer in dw_reference whose last stage
        runs from a filtered VBAT (2 Mohm into 2 pF). The hold switches are
-       pairs of 0.3/2 um pMOS on each side. Dummies, nMOS switches and wells
+       one 0.3/2 um pMOS a side. Dummies, nMOS switches and wells
        on INN and INP were tried and are recorded, with their figures, in
        the failure note on hold-switch charge.
      - ``powerup_trimmed`` (row ``hold_shift``: AMP minus VREF 20 us after
@@ -166,8 +166,8 @@ run of the commit that added these rows, on the schematic.
      - missed wakes for seconds after a strong carrier
      - The INP pseudo-resistor has its gate and well on INP, so that both
        stay off in the direction an overload drives them, and the hold
-       switches are series pairs, which cut their leakage with AMP at the
-       rail (failure note on the baseline after a strong carrier).
+       switches are 2 um long, which cuts their leakage with AMP at the rail
+       (failure note on the baseline after a strong carrier).
      - overload bench (row ``overload_recovery``: AMP within 2 mV of its rest
        0.5 ms after a 0.25 V, 80 us step at DETP) at every corner, in CI;
        ``make overload-chain CORNER=...`` with -20 dBm for 80 us and the

@@ -58,6 +58,7 @@ pMOS 0.3/4 um pairs                                           0.029             
 0.3/3 um, the same filter                                     0.060   0.121      0.098
 0.3/4 um, the same filter                                     0.050   0.203      0.080     2.0
 0.3/2 um, READY from VBAT through 2 Mohm into 2 pF            0.075   0.059      0.110
+one 0.3/2 um switch a side, the same filter                   0.069              0.141
 ============================================================  ======  =========  ========  ======
 
 The nMOS switches with sequenced gates failed because the inverted READY
@@ -72,5 +73,7 @@ Longer switches cut the shift, but the same gate-to-well capacitance carries
 VBAT ripple from READY into AMP, which sits at VBAT. The last inverter of
 READY's buffer now runs from VBF, VBAT through 2 Mohm into 2 pF: the edge
 comes from the reservoir, while a ripple edge reaches READY only through the
-4 us filter. The switches are 0.3/2 um pairs, since 3 and 4 um conduct too
-weakly at slow_cold during the hold.
+4 us filter. 3 and 4 um conducted too weakly at slow_cold during the hold.
+The 2 um pairs then made the operating point of the trim trials fail (see
+the note on the trim operating point), and each side now has one 0.3/2 um
+switch, which meets the row with less margin at fast_hot.

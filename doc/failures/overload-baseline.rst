@@ -15,7 +15,9 @@ alone left 15.6 mV at fast_hot in the overload bench. With AMP at the rail
 the hold switch between INN and AMP has no gate drive (READY and AMP both at
 VBAT), and a single 0.45 um switch leaks about 6 pA out of INN at 70 C. The
 hold switches are now two 1 um devices in series on each side, which cuts
-that leak to about 0.4 pA.
+that leak to about 0.4 pA. Those pairs later made the held operating point
+of the trim trials fail, and each side now has one 0.3/2 um switch, which
+gave 0.97 mV at fast_hot in a scratch copy of the overload deck.
 
 The overload bench (0.25 V for 80 us at DETP through the detector's output
 resistance, AMP compared with its rest 0.5 ms after the step) gives

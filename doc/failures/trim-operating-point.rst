@@ -25,12 +25,27 @@ the stage's nodes at VREF's level                        10 of 96
 both                                                     9 of 96
 =======================================================  =========
 
-No code fell back from all of the first, second and fourth. A nodeset is
-only Newton's first guess, and the operating point that converges from it
-is the circuit's own, so ``bench::ngspice`` now runs a deck that fell back
-again from each start that ``bench::held_latches`` writes as a ``*@start``
-comment, keeps each fallen-back log as ``DECK.fallbackN.log``, and still
-fails the run if every start falls back.
+No code fell back from all of the first, second and fourth, so
+``bench::ngspice`` now runs a deck that fell back again from each start that
+``bench::held_latches`` writes as a ``*@start`` comment (a nodeset is only
+Newton's first guess, so what converges is the circuit's own operating
+point), keeps each fallen-back log as ``DECK.fallbackN.log``, and still fails
+the run if every start falls back. That was not enough with mismatch: the
+trim bench at tt (``signoff sim signoff/dogwatch.toml trim --corner tt``, 20
+samples) failed 8 samples from every start.
+
+The same sweep, op only, on the cells of the last commit before the repairs
+gave no fallback in 64 runs (every code at tt and slow_cold). Taking the
+repairs in one at a time showed the cause: dw_ota's and dw_reference's gave
+none, dw_feedback's gave 5 of 64, and of its two changes the turned INP
+pseudo-resistor gave none and the hold switches in series pairs gave the
+fallbacks, with their middle node floating between two weakly-on devices.
+With one 0.3/2 um switch a side the sweep gave no fallback in 64 runs, and
+the first trim trial of each of the 20 mismatch samples none in 20, from the
+all-zero start. The single 2 um switch still meets the overload row (0.97 mV
+at fast_hot, scratch copy of the overload deck) and the hold-shift row
+(0.069 mV at tt, 0.141 mV at fast_hot, scratch copies of the powerup deck at
+trim code 14). The extra starts stay as a second chance.
 
 Two causes of the same symptom were fixed in the circuit on the way:
 dw_reference's start-up latch was left free in the operating point (XMRE
