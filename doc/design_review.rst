@@ -157,8 +157,10 @@ run of the commit that added these rows, on the schematic.
        dw_reference a timer leaker that leaked as much as the timer's
        charging current at fast_hot, which gave a second DC rest with READY
        low, is now 1/2 um.
-     - loop bench at every corner (row ``phase_margin``), in CI, whose logs
-       have no fallback note.
+     - loop bench at every corner (row ``phase_margin``), in CI. Open: with
+       the single hold switches of F1 the operating point at fast_hot again
+       comes from the transient fallback (pending row
+       ``loop-operating-point``).
    * - F4
      - Measured on the schematic at tt: after a -20 dBm carrier for 80 us
        AMP rested 36.5 mV below VREF and returned with a time constant of

@@ -62,3 +62,10 @@ low, which the operating point found; XMRL is now 1/2 um. The figures of
 ``signoff sim signoff/dogwatch.toml loop --corner CORNER`` after these
 changes: phase margin 95.8, 97.4 and 92.6 degrees and op_shift_mv 0.33,
 0.40 and 0.41 at tt, slow_cold and fast_hot, with no fallback in any log.
+
+The hold switches then went from 2 um pairs to one 2 um device a side (see
+the note on the trim operating point), and in the CI run of commit 37ac036
+the loop bench's operating point at fast_hot, and the noise bench's at tt
+and fast_hot, fell back again with READY low. Nodesets of RT at VBAT, and of
+RT, RN and READY together, on copies of those decks did not help. This is
+open and listed as pending.
