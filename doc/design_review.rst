@@ -135,7 +135,9 @@ run of the commit that added these rows, on the schematic.
        the failure note on hold-switch charge.
      - ``powerup_trimmed`` (row ``hold_shift``: AMP minus VREF 20 us after
        READY against a second chain held before READY, trim code 14) at
-       every corner, in CI; the README gives it beside the worst trim error.
+       every corner, in CI (0.070, 0.038 and 0.141 mV in the run of commit
+       4f6def3). With the worst trim error of that run, 1.51 mV, the sum is
+       1.65 mV, over 1.5: the trim row is pending.
    * - F2
      - The settle bench drove READY from an ideal PWL source, which stands
        between dw_reference and dw_feedback.
@@ -173,8 +175,8 @@ run of the commit that added these rows, on the schematic.
      - overload bench (row ``overload_recovery``: AMP within 2 mV of its rest
        0.5 ms after a 0.25 V, 80 us step at DETP) at every corner, in CI;
        ``make overload-chain CORNER=...`` with -20 dBm for 80 us and the
-       wake code at -45 dBm 0.5 ms later, outside CI, recorded in the
-       README.
+       wake code at -45 dBm 0.5 ms later, outside CI: not finished on the
+       final cells (pending row ``overload-chain``).
    * - F5
      - Under the 50 mV square ripple AMP jumped about 7 mV above VREF at each
        rising VBAT edge and reached VTH at slow_cold; the ripple row held only
@@ -192,9 +194,11 @@ run of the commit that added these rows, on the schematic.
        the peak of AMP at least 2 mV under 50 mV) and ``ripple_double`` (no
        toggle at 100 mV, same code).
    * - F6
-     - The burst bench took about 15 minutes of one core at each corner,
-       trim included, against a budget of 8 minutes.
+     - The burst bench was listed at about 15 minutes of one core at each
+       corner, trim included, against a budget of 8 minutes.
      - CI time
-     - Measured from the CI log of this commit; see the README and the
-       pending list.
-     - the burst bench's run time in the CI log at each corner.
+     - None needed: in the CI run of commit 4f6def3 the burst bench took
+       268, 314 and 257 s at tt, slow_cold and fast_hot, trim included, with
+       the other benches sharing 8 cores; the row is off the pending list.
+     - CI run of commit 4f6def3 (spans of the burst bench's run folders; the
+       whole CI 376 s of wall-clock).

@@ -26,30 +26,43 @@ run from the SoC's always-on 1.2 V rail.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one
-run of `signoff run signoff/dogwatch.toml` in CI on 2026-12-24, except the
-current, which comes from a run of the current bench that day after its
-solver options changed. The rows judge transistor benches; the model, the
-logic bench around it and the flow are not built yet.
+run of `signoff run signoff/dogwatch.toml` by `.ci/run` in a fresh clone of
+commit 4f6def3 on 2026-12-25. Its verdict was SIGNOFF OPEN. The rows judge transistor benches;
+the model, the logic bench around it and the flow are not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | burst, bits 1 then 0 at -45 dBm after trim (bit errors) | 0 | 0 | 0 | 0 |
 | ripple, comparator toggles | 0 | 0 | 0 | 0 |
-| settling to 1% of 0.2 V (us) | 5 | 2.87 | 4.19 | 1.80 |
-| phase margin (deg) | 60 | 96.1 | 98.3 | 94.1 |
+| ripple, VTH minus the peak of AMP under 50 mV (mV) | 2 min | 3.96 | 3.63 | 4.39 |
+| ripple doubled to 100 mV, comparator toggles | 0 | 0 | 0 | 0 |
+| settling to 1% of 0.2 V (us) | 5 | 2.91 | 4.23 | 1.83 |
+| phase margin (deg) | 60 | 95.9 | 97.5 | 93.7 (operating point from the transient fallback, pending) |
 | reference current within 5% after a 10 us ramp (us) | 50 | 21.0 | 32.6 | 17.6 |
-| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.12 | | |
-| trip point sigma before trim (mV, printed) | | 3.71 | | |
-| current from both rails (uA) | 6 | 2.22 | | |
+| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.51, missed at sample 14 (pending) | | |
+| trip point sigma before trim (mV, printed) | | 3.72 | | |
+| hold shift: AMP 20 us after READY against READY held (mV) | 0.15 | 0.070 | 0.038 | 0.141 |
+| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step (mV) | 2 | 0.005 | 0.070 | 0.971 |
+| current from both rails (uA) | 6 | not measured: ngspice stopped (pending); 2.32 on the previous cells | | |
 | input resistance at 403 MHz (kohm) | 50 min | 317 | 405 | 226 |
 | gate ratio | 0.9 min | 0.943 | 0.949 | 0.934 |
 | largest threshold step (mV) | 2 | 1.61 | 1.65 | 1.60 |
-| false wakes during a supply ramp, CODE 0xFF | 0 | 0 | 0 | 0 |
-| AMP minus VREF at rest (mV) | 10 | 0.88 | 0.55 | 1.86 |
-| supply rejection at 100 kHz (dB, stretch) | 40 min | 36.1 | 35.5 | 38.6 |
-| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.93 | 0.86 | 1.05 |
+| largest threshold step over 20 mismatch samples, 3 sigma (mV) | 2 | 1.81 | | |
+| false wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| carrier seen after a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| cell up first, VDDL later: false wakes / carrier seen | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| AMP minus VREF at rest (mV) | 10 | 0.92 | 0.99 | 1.24 |
+| supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 | 36.6 | 39.0 |
+| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.47 (fallback, READY low) | 0.86 | 1.06 (fallback) |
 | wake code and one-bit flips on the model | 0 | not built | | |
 | model against transistors (dB) | 1 | not built | | |
+
+The worst trim error (1.51 mV) plus the worst hold shift (0.14 mV) is
+1.65 mV, over the 1.5 mV that the design review's case F1 asks of their sum;
+both are on the pending list as the trim row. The noise figure at tt and the
+phase margin at fast_hot come from operating points that ngspice reached
+only through its transient fallback with READY low, and are not the
+circuit's own; see the pending row ``loop-operating-point``.
 
 The burst bench also prints the levels of the chain at the peak of the
 burst. These are schematic figures from the same run.
@@ -57,15 +70,23 @@ burst. These are schematic figures from the same run.
 | Node | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | RFIN (mV peak) | 23.0 | 23.1 | 22.8 |
-| DETP minus DETN (mV) | 3.20 | 3.48 | 2.88 |
-| AMP above rest (mV) | 23.4 | 26.9 | 18.4 |
-| READY after the start of the supply ramp (us, powerup bench) | 114 | 201 | 61 |
+| DETP minus DETN (mV) | 3.34 | 3.60 | 3.00 |
+| AMP above rest (mV) | 24.0 | 27.5 | 19.0 |
+| READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
-Supply rejection misses its stretch row by 4.5 dB at slow_cold, and the
-noise estimate misses its stretch row at fast_hot. Stretch rows gate
-nothing. The whole CI took about 19 minutes of wall-clock on 8 cores. The
-burst bench took about 15 minutes of one core at each corner, trim included,
-which is over its budget of 8 minutes.
+The whole CI took 376 s of wall-clock on 8 cores, the sign-off 374 s of
+it. The burst bench took 268 s at tt, 314 s at slow_cold and 257 s at
+fast_hot, trim included, within its budget of 8 minutes; those times are the
+spans of its run folders in that CI run, with the other benches sharing the
+8 cores.
+
+`make overload-chain` (-20 dBm for 80 us, then the wake code at -45 dBm
+0.5 ms later) was started at the three corners on the final cells but had
+not finished when this was written; its earlier runs were on cells that
+were changed afterwards. Whether the chain wakes after an overload is
+therefore not recorded yet (pending row ``overload-chain``). The overload
+row above is the stage-level figure. `make crossings` results are in
+`doc/crossings.rst`, with the commit and cells they were run on.
 
 ## Getting started
 
