@@ -56,9 +56,8 @@ proc bench::header {args} {
     return [join $lines \n]\n
 }
 
-# one batch run; any error line, a non-zero exit, a missing log or an
-# operating point that fell back to a transient one fails
-# one ngspice run of a deck; any error line, or no analysis, fails
+# one ngspice run of a deck; any error line, a missing log or no analysis
+# fails
 proc bench::run_deck {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck >& $log} message]} {

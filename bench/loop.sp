@@ -18,8 +18,10 @@ iprobe 0 amp dc 0 ac 0
 * once the hold switches are open. With 100 Gohm Newton, gmin and source
 * stepping all failed at fast_hot, even from a full nodeset of the solved
 * circuit; with 10 Gohm they failed there too once the INP pseudo-resistor
-* turned round and the hold switches became pairs. 1 Gohm converges at
-* every corner, and at the unity-gain frequency it is still 100 times the
+* turned round and the hold switches became pairs. 1 Gohm converged at
+* every corner with those pairs; with the single switches that replaced them
+* the operating point at fast_hot falls back again (open, see the pending
+* list). At the unity-gain frequency 1 Gohm is still 100 times the
 * impedance of Cf.
 raidn inn amp 1g noisy=0
 raidp inp vref 1g noisy=0
