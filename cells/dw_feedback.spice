@@ -40,9 +40,9 @@ XRP VREF INP INP INP sg13_hv_pmos w=0.3u l=10u
 * One 0.3/2 um pMOS a side. With AMP at the rail a 0.45 um switch sees no
 * gate drive and leaks 6 pA out of INN at 70 C, which moved the charge on Cf
 * by over 10 mV in an 80 us overload; at 2 um the overload row gives 0.97 mV
-* at fast_hot. The
-* length also cuts the shift that opening them leaves at AMP (0.17 mV at
-* fast_hot with 1 um pairs, 0.14 with 2 um). Pairs in series were tried:
+* at fast_hot. The length also cuts the shift that opening them leaves at
+* AMP (0.17 mV at fast_hot with 1 um pairs, 0.14 with 2 um). Pairs in series
+* were tried:
 * their floating middle node made the held operating point of the trim
 * trials fail at about one code in ten.
 * Wells on AMP and VREF, the nodes that hold them; READY's edge reaches AMP
