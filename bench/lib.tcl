@@ -106,6 +106,42 @@ proc bench::ngspice {deck} {
     return $text
 }
 
+# the last point of an ascii raw file that ngspice wrote, as a dict of
+# variable name and value
+proc bench::raw_last {raw} {
+    set text [slurp $raw]
+    set first [string first "\nVariables:\n" $text]
+    set middle [string first "\nValues:\n" $text]
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || $first < 0 || $middle < $first} {
+        error "bench: cannot read the variables of $raw"
+    }
+    set header [string range $text [expr {$first + 12}] $middle]
+    set values [string range $text [expr {$middle + 9}] end]
+    set names {}
+    foreach line [split [string trim $header] \n] {
+        lappend names [lindex $line 1]
+    }
+    set numbers {}
+    foreach line [split [string trim $values] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set field [lindex $line end]
+        if {![string is double -strict $field]} {
+            error "bench: '[string trim $line]' in $raw is not a value"
+        }
+        lappend numbers $field
+    }
+    if {[llength $names] != $count || [llength $numbers] < $count || [llength $numbers] % $count} {
+        error "bench: $raw holds [llength $numbers] values of $count variables"
+    }
+    set point {}
+    foreach name $names value [lrange $numbers end-[expr {$count - 1}] end] {
+        dict set point $name $value
+    }
+    return $point
+}
+
 # a figure that a meas or print wrote as name = number
 proc bench::value {text name} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

@@ -17,12 +17,9 @@ iprobe 0 amp dc 0 ac 0
 * Noiseless DC paths across the pseudo-resistors, which pass femtoamperes
 * once the hold switches are open. With 100 Gohm Newton, gmin and source
 * stepping all failed at fast_hot, even from a full nodeset of the solved
-* circuit; with 10 Gohm they failed there too once the INP pseudo-resistor
-* turned round and the hold switches became pairs. 1 Gohm converged at
-* every corner with those pairs; with the single switches that replaced them
-* the operating point at fast_hot falls back again (open, see the pending
-* list). At the unity-gain frequency 1 Gohm is still 100 times the
-* impedance of Cf.
+* circuit; 1 Gohm converges from the nodesets that bench/settled_op.tcl takes
+* from the settling run. At the unity-gain frequency 1 Gohm is still 100
+* times the impedance of Cf.
 raidn inn amp 1g noisy=0
 raidp inp vref 1g noisy=0
 
@@ -41,7 +38,8 @@ xcdn detn 0 cap_cmim w=11.5u l=11.5u
 xcl amp 0 cap_cmim w=4.42u l=4.42u
 
 * the transient starts as a power-up ends: READY held for its operating
-* point and released at t = 0
+* point and released at t = 0. bench/settled_op.tcl runs this circuit for
+* 30 us the same way first, and the end state gives this deck its nodesets
 .ic v(ready)=0
 
 .control
@@ -54,7 +52,8 @@ meas tran vref_end avg v(vref) from=25u to=30u
 let settled_offset = rest_end - vref_end
 
 * the AC analyses linearise around their own operating point, which must
-* be the same state with READY high
+* be the same state with READY high (bench/settled_op.tcl fails the run
+* when READY is below half the supply there)
 op
 let op_offset = v(amp) - v(vref)
 let op_ready = v(ready)

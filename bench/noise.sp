@@ -28,11 +28,17 @@ xcdn detn 0 cap_cmim w=11.5u l=11.5u
 * comparator input
 xcl amp 0 cap_cmim w=4.42u l=4.42u
 
+* READY held for the settling run that bench/settled_op.tcl makes first,
+* whose end state gives the nodesets of this deck's operating point; the op
+* and noise analyses below take no .ic
+.ic v(ready)=0
+
 .control
-* READY must be high at the operating point, or the hold switches short the stage
+* READY must be high at the operating point, or the hold switches short the
+* stage; bench/settled_op.tcl fails the run when it is not
 op
-let ready_v = v(ready)
-print ready_v
+let op_ready_v = v(ready)
+print op_ready_v
 
 * AMP against VREF, as the comparator sees it
 noise v(amp, vref) vdp dec 20 20 10meg

@@ -155,14 +155,20 @@ run of the commit that added these rows, on the schematic.
        the noise bench does (dw_comparator's latches were free in the
        operating point), uses 1 Gohm DC paths across the pseudo-resistors,
        and prints ``op_shift_mv``, the operating point against the state
-       that a transient from the held power-up reaches by itself. In
+       that a transient from the held power-up reaches by itself. The loop
+       and noise benches run through ``bench/settled_op.tcl``, which takes
+       a nodeset of every node from the end of a 30 us settling run of the
+       same circuit and fails when the operating point falls back or READY
+       is low there. In
        dw_reference a timer leaker that leaked as much as the timer's
        charging current at fast_hot, which gave a second DC rest with READY
        low, is now 1/2 um.
-     - loop bench at every corner (row ``phase_margin``), in CI. Open: with
-       the single hold switches of F1 the operating point at fast_hot again
-       comes from the transient fallback (pending row
-       ``loop-operating-point``).
+     - loop bench at every corner (row ``phase_margin``), in CI. With the
+       single hold switches of F1 the operating point at fast_hot fell back
+       again until the settling run's nodesets came in;
+       ``signoff sim signoff/dogwatch.toml loop noise --corner CORNER``
+       then converged by Newton at tt, slow_cold and fast_hot with READY
+       high (failure note on the loop operating point).
    * - F4
      - Measured on the schematic at tt: after a -20 dBm carrier for 80 us
        AMP rested 36.5 mV below VREF and returned with a time constant of

@@ -69,3 +69,21 @@ the loop bench's operating point at fast_hot, and the noise bench's at tt
 and fast_hot, fell back again with READY low. Nodesets of RT at VBAT, and of
 RT, RN and READY together, on copies of those decks did not help. This is
 open and listed as pending.
+
+Fix, after the single switches. Nodesets of a few named nodes are not
+enough; a nodeset of every node, taken from the end of a 30 us transient of
+the same circuit from the held power-up state, made Newton converge in its
+first attempt, with no gmin or source stepping, at fast_hot (tried first on a
+copy of the loop deck). The loop and noise benches now run through
+``bench/settled_op.tcl``: it runs the deck's circuit for 30 us from READY
+held at 0 and released at t = 0, writes every node's end voltage as a
+``.nodeset`` of the deck's own run, and fails the bench when that run's
+operating point still falls back to a transient one or has READY below half
+the supply. A nodeset is only Newton's first guess, so the operating point
+is the circuit's own. ``signoff sim signoff/dogwatch.toml loop noise
+--corner CORNER`` on the schematic, at tt, slow_cold and fast_hot: phase
+margin 95.9, 97.5 and 92.7 degrees, unity gain 327, 231 and 494 kHz,
+op_shift_mv 0.31, 0.38 and 0.38, READY 2.8, 2.0 and 2.8 V at the operating
+point, noise 0.94, 0.86 and 1.06 mV rms. The noise figure at tt was 0.47 mV
+before: that came from the fallback's state with READY low, the hold
+switches closed.
