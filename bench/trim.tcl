@@ -4,8 +4,12 @@
 source [file join [file dirname [info script]] .. trim sim.tcl]
 
 set code [trim::search trim::sim_trial]
-set trip [trim::sim_trip_mv $code]
-set untrimmed [trim::sim_trip_mv $trim::nominal_code]
+# the trimmed trip point lies near the 7 mV target, so a 12 mV ramp over
+# 200 us (0.06 mV/us) reaches it; the untrimmed one may lie anywhere up to
+# about 20 mV, so it takes 25 mV over 100 us (0.25 mV/us), which reads a few
+# tenths of a millivolt high
+set trip [trim::sim_trip_mv $code 12 200e-6]
+set untrimmed [trim::sim_trip_mv $trim::nominal_code 25 100e-6]
 
 puts "trim_code = $code"
 puts "trip_mv = $trip"

@@ -77,14 +77,16 @@ proc trim::sim_trial {code} {
     return [tripped $rx 1.2 $settle]
 }
 
-# rising trip point above rest at a code, from a slow ramp of 25 mV at AMP
-proc trim::sim_trip_mv {code} {
+# rising trip point above rest at a code, from a ramp of span_mv at AMP
+# over ramp seconds. The comparator's delay at small overdrive makes a fast
+# ramp read high: at one sample (tt seed 5, code 17) 25 mV over 100, 200 and
+# 400 us read 8.32, 8.13 and 8.01 mV
+proc trim::sim_trip_mv {code span_mv ramp} {
     variable settle
     variable gain
-    set dv [expr {0.025 / $gain}]
-    set ramp 100e-6
-    set name ramp_$code
+    set dv [expr {$span_mv / 1000.0 / $gain}]
+    set name ramp_${code}_${span_mv}mv
     run_stage $name $code $dv $settle [expr {$settle + $ramp}] [expr {$settle + $ramp}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
-    return [trip_point_mv $amp $rx 1.2]
+    return [trip_point_mv $amp $rx 1.2 $settle]
 }

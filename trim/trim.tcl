@@ -100,18 +100,33 @@ proc trim::tripped {wave vlogic t_step} {
 }
 
 # rising trip point in mV above rest, from AMP and RX_N sampled together;
-# AMP ramps up slowly from rest
-proc trim::trip_point_mv {amp_wave rx_wave vlogic} {
+# AMP ramps up slowly from rest from t_start on. The rest is AMP at the
+# ramp's start, not at t = 0: the run starts as READY is released, and AMP
+# settles by about a millivolt in the microseconds after that.
+proc trim::trip_point_mv {amp_wave rx_wave vlogic t_start} {
     if {[llength $amp_wave] != [llength $rx_wave]} {
         error "trim: AMP and RX_N have different sample counts"
     }
     set half [expr {$vlogic / 2.0}]
-    set rest [lindex $amp_wave 1]
-    set previous [lindex $rx_wave 1]
+    set rest {}
+    set previous {}
+    foreach {time amp} $amp_wave {- rx} $rx_wave {
+        if {$time > $t_start} {
+            break
+        }
+        set rest $amp
+        set previous $rx
+    }
+    if {$rest eq ""} {
+        error "trim: the waveform starts after the ramp's start at $t_start s"
+    }
     if {$previous < $half} {
         error "trim: RX_N shows carrier at the start of the ramp"
     }
     foreach {time amp} $amp_wave {- rx} $rx_wave {
+        if {$time <= $t_start} {
+            continue
+        }
         if {$previous >= $half && $rx < $half} {
             return [expr {($amp - $rest) * 1000.0}]
         }
