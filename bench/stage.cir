@@ -1,5 +1,5 @@
 * stage, threshold and comparator, driven as the detector drives them
-* params: vdet rdet dv t1 t2 trim0..trim4
+* params: vdet rdet trim0..trim4
 
 vbat vbat 0 {vdd}
 vddl vddl 0 {vlogic}
@@ -9,8 +9,8 @@ xota vbat 0 inp inn amp bn bp dw_ota
 xth vbat 0 vddl bp vref t0 t1 t2 t3 t4 vth dw_threshold
 xcmp vbat vddl 0 bn amp vth ready rx_n dw_comparator
 
-* detector output: its resistance, its own capacitance, a step or a ramp on DETP
-vdp sp 0 pwl(0 {vdet} {t1} {vdet} {t2} {vdet + dv})
+* detector output: its resistance and its own capacitance; the deck that
+* includes this drives sp with the tester's step or a ramp
 rdp sp detp {rdet}
 cdp detp 0 0.2p
 vdn sn 0 {vdet}

@@ -4,12 +4,12 @@
 source [file join [file dirname [info script]] .. trim sim.tcl]
 
 set code [trim::search trim::sim_trial]
-# the trimmed trip point lies near the 7 mV target, so a 12 mV ramp over
-# 200 us (0.06 mV/us) reaches it; the untrimmed one may lie anywhere up to
-# about 20 mV, so it takes 25 mV over 100 us (0.25 mV/us), which reads a few
-# tenths of a millivolt high
-set trip [trim::sim_trip_mv $code 12 200e-6]
-set untrimmed [trim::sim_trip_mv $trim::nominal_code 25 100e-6]
+# The trimmed trip point lies near the 7 mV target, so 0 to 12 mV over
+# 200 us (0.06 mV/us) reaches it. The untrimmed one lies within about
+# 3 sigma of it on either side, below rest too, so it takes -12 to 24 mV at
+# 0.25 mV/us, which reads a few tenths of a millivolt high.
+set trip [trim::sim_trip_mv $code 0 12 200e-6]
+set untrimmed [trim::sim_trip_mv $trim::nominal_code -12 24 144e-6]
 
 puts "trim_code = $code"
 puts "trip_mv = $trip"

@@ -11,8 +11,9 @@ namespace eval trim {
     variable window 20e-6
 }
 
-# the deck for one run of the stage at 27 C and 2.8 V
-proc trim::stage_deck {name code dv t1 t2 stop {step_max ""}} {
+# the deck for one run of the stage at 27 C and 2.8 V; drive is the wave at
+# DETP as time and volts above vdet pairs, held after its last point
+proc trim::stage_deck {name code drive stop {step_max ""}} {
     variable rdet
     variable vdet
     set folder [bench::env SIGNOFF_DIR]
@@ -21,7 +22,12 @@ proc trim::stage_deck {name code dv t1 t2 stop {step_max ""}} {
     append text [bench::header temp 27 vdd 2.8 vlogic 1.2]
     append text ".include [bench::env SIGNOFF_NETLIST]\n"
     append text [bench::trim_params $code]
-    append text ".param vdet=$vdet rdet=$rdet dv=$dv t1=$t1 t2=$t2\n"
+    append text ".param vdet=$vdet rdet=$rdet\n"
+    set points "0 $vdet"
+    foreach {time dv} $drive {
+        append points " $time [expr {$vdet + $dv}]"
+    }
+    append text "vdp sp 0 pwl($points)\n"
     append text ".include [file join $bench::root bench stage.cir]\n"
     append text [bench::held_latches ""]
     append text ".control\n"
@@ -42,15 +48,15 @@ proc trim::stage_deck {name code dv t1 t2 stop {step_max ""}} {
 # too small". Such a run is repeated once with a 10 ns maximum step, its
 # first log kept beside, and any other failure, or a second one, still
 # stops the trim.
-proc trim::run_stage {name code dv t1 t2 stop} {
-    set deck [stage_deck $name $code $dv $t1 $t2 $stop]
+proc trim::run_stage {name code drive stop} {
+    set deck [stage_deck $name $code $drive $stop]
     if {[catch {bench::ngspice $deck} message]} {
         if {![string match -nocase "*timestep too small*" $message]} {
             error $message $::errorInfo
         }
         set log [file rootname $deck].log
         file rename -force $log [file rootname $deck].first.log
-        bench::ngspice [stage_deck $name $code $dv $t1 $t2 $stop 10n]
+        bench::ngspice [stage_deck $name $code $drive $stop 10n]
     }
 }
 
@@ -72,21 +78,31 @@ proc trim::sim_trial {code} {
     variable window
     set dv [expr {[step_mv] / 1000.0}]
     set name trial_$code
-    run_stage $name $code $dv $settle [expr {$settle + 100e-9}] [expr {$settle + $window}]
+    run_stage $name $code [list $settle 0 [expr {$settle + 100e-9}] $dv] [expr {$settle + $window}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
     return [tripped $rx 1.2 $settle]
 }
 
-# rising trip point above rest at a code, from a ramp of span_mv at AMP
-# over ramp seconds. The comparator's delay at small overdrive makes a fast
-# ramp read high: at one sample (tt seed 5, code 17) 25 mV over 100, 200 and
-# 400 us read 8.32, 8.13 and 8.01 mV
-proc trim::sim_trip_mv {code span_mv ramp} {
+# rising trip point above rest at a code, from a ramp at AMP from low_mv to
+# high_mv over ramp seconds. The rest is read after the settle time; a ramp
+# that starts below rest steps there first and settles again, so that a
+# trip point below rest is found too. The comparator's delay at small
+# overdrive makes a fast ramp read high: at one sample (tt seed 5, code 17)
+# 25 mV over 100, 200 and 400 us read 8.32, 8.13 and 8.01 mV
+proc trim::sim_trip_mv {code low_mv high_mv ramp} {
     variable settle
     variable gain
-    set dv [expr {$span_mv / 1000.0 / $gain}]
-    set name ramp_${code}_${span_mv}mv
-    run_stage $name $code $dv $settle [expr {$settle + $ramp}] [expr {$settle + $ramp}]
+    set low [expr {$low_mv / 1000.0 / $gain}]
+    set high [expr {$high_mv / 1000.0 / $gain}]
+    set start $settle
+    set drive {}
+    if {$low_mv != 0} {
+        set start [expr {2 * $settle}]
+        lappend drive $settle 0 [expr {$settle + 100e-9}] $low
+    }
+    lappend drive $start $low [expr {$start + $ramp}] $high
+    set name ramp_${code}_${high_mv}mv
+    run_stage $name $code $drive [expr {$start + $ramp}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
-    return [trip_point_mv $amp $rx 1.2 $settle]
+    return [trip_point_mv $amp $rx 1.2 $settle $start]
 }

@@ -99,13 +99,16 @@ proc trim::tripped {wave vlogic t_step} {
     return [expr {[lindex $after end] < $half}]
 }
 
-# rising trip point in mV above rest, from AMP and RX_N sampled together;
-# AMP ramps up slowly from rest from t_start on. The rest is AMP at the
-# ramp's start, not at t = 0: the run starts as READY is released, and AMP
-# settles by about a millivolt in the microseconds after that.
-proc trim::trip_point_mv {amp_wave rx_wave vlogic t_start} {
+# rising trip point in mV above rest, from AMP and RX_N sampled together.
+# The rest is AMP at t_rest, not at t = 0: the run starts as READY is
+# released, and AMP settles by about a millivolt in the microseconds after
+# that. AMP ramps up slowly from t_start on, with RX_N high there.
+proc trim::trip_point_mv {amp_wave rx_wave vlogic t_rest t_start} {
     if {[llength $amp_wave] != [llength $rx_wave]} {
         error "trim: AMP and RX_N have different sample counts"
+    }
+    if {$t_start < $t_rest} {
+        error "trim: the ramp starts at $t_start s, before the rest at $t_rest s"
     }
     set half [expr {$vlogic / 2.0}]
     set rest {}
@@ -114,11 +117,13 @@ proc trim::trip_point_mv {amp_wave rx_wave vlogic t_start} {
         if {$time > $t_start} {
             break
         }
-        set rest $amp
+        if {$time <= $t_rest} {
+            set rest $amp
+        }
         set previous $rx
     }
     if {$rest eq ""} {
-        error "trim: the waveform starts after the ramp's start at $t_start s"
+        error "trim: the waveform starts after the rest at $t_rest s"
     }
     if {$previous < $half} {
         error "trim: RX_N shows carrier at the start of the ramp"

@@ -83,36 +83,49 @@ test trip-1 {trip point of a known ramp} -body {
         lappend amp [expr {0.9 + $time * 1000.0}]
         lappend rx [expr {$time > 7.5e-6 ? 0.0 : 1.2}]
     }
-    format %.3f [trim::trip_point_mv [wave $times $amp] [wave $times $rx] 1.2 0]
+    format %.3f [trim::trip_point_mv [wave $times $amp] [wave $times $rx] 1.2 0 0]
 } -result 8.000
 
 test trip-2 {the first fall is taken, whichever of two falls is larger} -body {
     set times {0 1e-6 2e-6 3e-6 4e-6 5e-6}
     set amp {0.900 0.902 0.905 0.904 0.909 0.912}
-    set first [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 0.0 1.2 0.0 0.0}] 1.2 0]
-    set second [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 1.2 1.2 0.0 0.0}] 1.2 0]
+    set first [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 0.0 1.2 0.0 0.0}] 1.2 0 0]
+    set second [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 1.2 1.2 0.0 0.0}] 1.2 0 0]
     list [format %.1f $first] [format %.1f $second]
 } -result {5.0 9.0}
 
 test trip-3 {a ramp on which RX_N only rises fails} -body {
-    trim::trip_point_mv [wave {0 1e-6 2e-6} {0.9 0.91 0.92}] [wave {0 1e-6 2e-6} {1.2 1.2 1.2}] 1.2 0
+    trim::trip_point_mv [wave {0 1e-6 2e-6} {0.9 0.91 0.92}] [wave {0 1e-6 2e-6} {1.2 1.2 1.2}] 1.2 0 0
 } -returnCodes error -result {trim: RX_N never fell during the ramp}
 
 test trip-4 {the rest is AMP at the ramp's start, not at t = 0} -body {
     # AMP settles from 0.905 to 0.900 V before the ramp starts at 2 us
     set times {0 1e-6 2e-6 3e-6 4e-6 5e-6}
     set amp {0.905 0.901 0.900 0.903 0.906 0.909}
-    format %.1f [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 1.2 1.2 0.0 0.0}] 1.2 2e-6]
+    format %.1f [trim::trip_point_mv [wave $times $amp] [wave $times {1.2 1.2 1.2 1.2 0.0 0.0}] 1.2 2e-6 2e-6]
 } -result 6.0
 
 test trip-5 {carrier at the ramp's start fails, a fall before it does not count} -body {
     set times {0 1e-6 2e-6 3e-6}
-    trim::trip_point_mv [wave $times {0.9 0.9 0.9 0.91}] [wave $times {1.2 0.0 0.0 0.0}] 1.2 1.5e-6
+    trim::trip_point_mv [wave $times {0.9 0.9 0.9 0.91}] [wave $times {1.2 0.0 0.0 0.0}] 1.2 1.5e-6 1.5e-6
 } -returnCodes error -result {trim: RX_N shows carrier at the start of the ramp}
 
 test trip-6 {a waveform that starts after the ramp's start fails} -body {
-    trim::trip_point_mv [wave {2e-6 3e-6} {0.9 0.91}] [wave {2e-6 3e-6} {1.2 0.0}] 1.2 1e-6
-} -returnCodes error -result {trim: the waveform starts after the ramp's start at 1e-6 s}
+    trim::trip_point_mv [wave {2e-6 3e-6} {0.9 0.91}] [wave {2e-6 3e-6} {1.2 0.0}] 1.2 1e-6 1e-6
+} -returnCodes error -result {trim: the waveform starts after the rest at 1e-6 s}
+
+test trip-7 {a trip point below rest, from a ramp that starts lower} -body {
+    # rest 0.900 V at 1 us; AMP steps 5 mV down, the ramp starts at 3 us
+    # with RX_N high again, and RX_N falls at 2 mV below rest
+    set times {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6}
+    set amp {0.901 0.900 0.895 0.895 0.897 0.898 0.899}
+    set rx {0.0 0.0 1.2 1.2 1.2 0.0 0.0}
+    format %.1f [trim::trip_point_mv [wave $times $amp] [wave $times $rx] 1.2 1e-6 3e-6]
+} -result -2.0
+
+test trip-8 {a ramp that starts before the rest fails} -body {
+    trim::trip_point_mv [wave {0 1e-6} {0.9 0.91}] [wave {0 1e-6} {1.2 0.0}] 1.2 1e-6 0
+} -returnCodes error -result {trim: the ramp starts at 0 s, before the rest at 1e-6 s}
 
 test read-1 {a missing waveform file fails and names it} -body {
     trim::read_wave [file join $cases no_such.data]
