@@ -114,6 +114,21 @@ proc crossings::table {header rows} {
 
 # every crossing's run read back, its figures and its failures; writes the
 # page and returns the failures, each naming its console
+# the commit of the checkout that the page is written in
+proc crossings::checkout {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "crossings: cannot read the commit of $root: $commit"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        error "crossings: cannot read the state of $root: $changes"
+    }
+    if {$changes ne ""} {
+        return "This page was written in a checkout of commit $commit with uncommitted\nchanges."
+    }
+    return "This page was written in a clean checkout of commit $commit."
+}
+
 proc crossings::report {path} {
     variable root
     variable benches
@@ -160,6 +175,7 @@ proc crossings::report {path} {
     append text "ones. The HBT corner follows the transistors. VDDL is the logic rail of the\n"
     append text "transistor corner. The trim search inside the burst and ripple benches runs at\n"
     append text "27 C and 2.8 V at every crossing, as it does in CI.\n\n"
+    append text "[checkout]\n\n"
 
     append text "Rows\n----\n\n"
     set names [lmap crossing $crossings {lindex $crossing 0}]
@@ -195,8 +211,11 @@ proc crossings::report {path} {
             append text "- $item\n"
         }
         append text \n
+    } elseif {[llength $failures]} {
+        append text "Every row that was measured was met. The failures below left the others\n"
+        append text "unmeasured.\n\n"
     } else {
-        append text "Every row of these benches was met at every crossing that ran.\n\n"
+        append text "Every row of these benches was met at every crossing.\n\n"
     }
     if {[llength $failures]} {
         append text "Failures:\n\n"

@@ -26,15 +26,18 @@ xcorr clk rst_n rx_n vddl 0 vddl vddl 0 vddl 0 vddl wake strobe
 
 * The standard cells stop the sparse solver with 'timestep too small' at
 * clock edges, and KLU with gear or with trapezoidal integration alone at a
-* falling edge too. KLU, trapezoidal integration and gmin 1e-11 run through;
-* gmin's 28 pA a junction at 2.8 V is far below the microamperes measured.
-.options klu method=trap gmin=1e-11
+* falling edge too. KLU, trapezoidal integration and gmin 1e-11 ran through
+* until the hold switches became single devices; since then only a reltol of
+* 1e-3 as well runs through. gmin's 28 pA a junction at 2.8 V is far below
+* the microamperes measured.
+.options klu method=trap gmin=1e-11 reltol=1e-3
 
 .control
 save i(vbat) i(vddl) v(wake)
-tran 10n 18u
-meas tran ibat avg i(vbat) from=14u to=18u
-meas tran ilogic avg i(vddl) from=14u to=18u
+* READY, released at t = 0, is within 1% of VBAT by about 20 us
+tran 10n 30u
+meas tran ibat avg i(vbat) from=26u to=30u
+meas tran ilogic avg i(vddl) from=26u to=30u
 let cell_ua = -ibat * 1e6
 let logic_ua = -ilogic * 1e6
 let supply_ua = cell_ua + logic_ua
