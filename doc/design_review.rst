@@ -136,8 +136,12 @@ run of the commit that added these rows, on the schematic.
      - ``powerup_trimmed`` (row ``hold_shift``: AMP minus VREF 20 us after
        READY against a second chain held before READY, trim code 14) at
        every corner, in CI (0.070, 0.038 and 0.141 mV in the run of commit
-       4f6def3). With the worst trim error of that run, 1.51 mV, the sum is
-       1.65 mV, over 1.5: the trim row is pending.
+       4f6def3). The trim bench read its trip point against AMP at t = 0,
+       before the release had settled, and from a ramp too fast for the
+       comparator (failure note on the trip point's rest); with both
+       mended, ``signoff sim signoff/dogwatch.toml trim --corner tt
+       --samples 20`` gave a worst trim error of 1.01 mV, so the sum with
+       the worst shift is 1.15 mV.
    * - F2
      - The settle bench drove READY from an ideal PWL source, which stands
        between dw_reference and dw_feedback.

@@ -17,11 +17,18 @@ the comparator, slow at small overdrive, falls late: at tt seed 5, code 17,
 the same run with the ramp over 100, 200 and 400 us read 8.32, 8.13 and
 8.01 mV (scratch copies of the sample's ramp deck, schematic).
 
-Fix: the rest is AMP at the last sample at or before the ramp's start, and
-RX_N must be high there; the trimmed trip point comes from a 12 mV ramp over
-200 us (0.06 mV/us), which covers the target with room; the untrimmed one,
-which may lie far from the target, keeps 25 mV over 100 us. tcltest cases
-``trip-4`` to ``trip-6`` in ``trim/tests/trim.test`` cover the rest and the
-ramp's start. Recomputed from the ramp waves of a 20-sample run at tt with
-the old 100 us ramp, the worst error became 1.32 mV (seeds 5 and 16), the
-one at seed 14 0.03 mV.
+Fix: the rest is AMP at 10 us, after the release has settled, and RX_N must
+be high where the ramp starts. The trimmed trip point comes from 0 to 12 mV
+over 200 us (0.06 mV/us), which covers the target with room. The untrimmed
+one can lie below rest (seed 8 needs code 9, so at code 14 its trip point is
+near rest), so its ramp steps 12 mV down at 10 us, settles, and rises to
+24 mV at 0.25 mV/us. tcltest cases ``trip-4`` to ``trip-8`` in
+``trim/tests/trim.test`` cover the rest, the ramp's start and a trip point
+below rest.
+
+Recomputed from the ramp waves of a 20-sample run with the old 100 us ramp
+(tt, schematic), the worst error became 1.32 mV (seeds 5 and 16) and the one
+at seed 14 0.03 mV. With the slower ramp, ``signoff sim
+signoff/dogwatch.toml trim --corner tt --samples 20`` at commit 627fe28
+gave a worst error of 1.01 mV (seed 5), errors of 0.0006 to 1.01 mV, and
+3.96 mV sigma before trim (schematic).
