@@ -89,12 +89,13 @@ proc crossings::run {crossing jobs} {
     set words [command $crossing $jobs]
     puts [join $words]
     set start [clock seconds]
+    set commit [checkout]
     set status [catch {exec {*}$words 2>@1} output]
     set minutes [format %.1f [expr {([clock seconds] - $start) / 60.0}]]
     puts $output
     spit [file join $folder console.log] $output\n
     set date [clock format $start -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    spit [file join $folder run.txt] [list [join $words] $date $minutes $status]\n
+    spit [file join $folder run.txt] [list [join $words] $date $minutes $status $commit]\n
 }
 
 proc crossings::table {header rows} {
@@ -114,19 +115,19 @@ proc crossings::table {header rows} {
 
 # every crossing's run read back, its figures and its failures; writes the
 # page and returns the failures, each naming its console
-# the commit of the checkout that the page is written in
+# the commit that a run is made from, and whether the checkout had changes
 proc crossings::checkout {} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         error "crossings: cannot read the commit of $root: $commit"
     }
-    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no -- . :!doc/crossings.rst} changes]} {
         error "crossings: cannot read the state of $root: $changes"
     }
     if {$changes ne ""} {
-        return "This page was written in a checkout of commit $commit with uncommitted\nchanges."
+        return "$commit with uncommitted changes"
     }
-    return "This page was written in a clean checkout of commit $commit."
+    return $commit
 }
 
 proc crossings::report {path} {
@@ -144,7 +145,11 @@ proc crossings::report {path} {
             dict set runs $name {}
             continue
         }
-        lassign [slurp [file join $root $folder run.txt]] words date minutes status
+        set record [slurp [file join $root $folder run.txt]]
+        if {[llength $record] != 5} {
+            error "crossings: $folder/run.txt is not a record of one run"
+        }
+        lassign $record words date minutes status commit
         lassign [parse [slurp [file join $root $folder console.log]] $benches] figures rows problems
         foreach problem $problems {
             lappend failures "$folder/console.log: $problem"
@@ -159,7 +164,7 @@ proc crossings::report {path} {
         if {$status && !$misses && ![llength $problems]} {
             lappend failures "$folder/console.log: signoff exited non-zero"
         }
-        dict set runs $name [dict create words $words date $date minutes $minutes figures $figures rows $rows]
+        dict set runs $name [dict create words $words date $date minutes $minutes commit $commit figures $figures rows $rows]
     }
 
     set text "Crossings\n=========\n\n"
@@ -175,7 +180,6 @@ proc crossings::report {path} {
     append text "ones. The HBT corner follows the transistors. VDDL is the logic rail of the\n"
     append text "transistor corner. The trim search inside the burst and ripple benches runs at\n"
     append text "27 C and 2.8 V at every crossing, as it does in CI.\n\n"
-    append text "[checkout]\n\n"
 
     append text "Rows\n----\n\n"
     set names [lmap crossing $crossings {lindex $crossing 0}]
@@ -231,12 +235,12 @@ proc crossings::report {path} {
         set name [lindex $crossing 0]
         set run [dict get $runs $name]
         if {[dict size $run]} {
-            lappend lines [list $name [lindex $crossing 1] "``[dict get $run words]``" [dict get $run date] [dict get $run minutes]]
+            lappend lines [list $name [lindex $crossing 1] "``[dict get $run words]``" [dict get $run commit] [dict get $run date] [dict get $run minutes]]
         } else {
-            lappend lines [list $name [lindex $crossing 1] "not run" "" ""]
+            lappend lines [list $name [lindex $crossing 1] "not run" "" "" ""]
         }
     }
-    append text [table {Crossing Conditions Command Date Minutes} $lines]
+    append text [table {Crossing Conditions Command Commit Date Minutes} $lines]
 
     append text "Figures\n-------\n\n"
     append text "Every figure that the benches printed, by bench. A bench that failed prints\n"
