@@ -1,5 +1,6 @@
 CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
+JOBS ?= 2
 
 .PHONY: all build burst test signoff sim overload-chain crossings clean
 
@@ -31,6 +32,6 @@ signoff: build
 clean:
 	rm -rf build
 
-# shortest benches at the corner crossings, outside CI
+# shortest benches at the corner crossings, outside CI: make crossings JOBS=4
 crossings: build
-	tclsh bench/crossings.tcl
+	tclsh bench/crossings.tcl -jobs $(JOBS)

@@ -91,7 +91,9 @@ bench::spit $deck "$head$nodesets$control"
 set log [bench::ngspice $deck]
 
 set vdd [bench::corner_param vdd]
-set ready [bench::value $log op_ready_v]
+if {[catch {bench::value $log op_ready_v} ready]} {
+    error "settled_op: $ready ([file rootname $deck].log)"
+}
 if {$ready < 0.5 * $vdd} {
     error "settled_op: READY is $ready V at the operating point of $deck, below half of $vdd V"
 }
