@@ -39,18 +39,18 @@ Rows
    * - ``ripple``
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
-     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
+     - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
    * - ``settling``
-     - met: 1.83632 us (at most 5)
-     - met: 4.18894 us (at most 5)
-     - met: 2.12566 us (at most 5)
-     - met: 3.6062 us (at most 5)
+     - met: 1.83794 us (at most 5)
+     - met: 4.19163 us (at most 5)
+     - met: 2.12719 us (at most 5)
+     - met: 3.60891 us (at most 5)
    * - ``phase_margin``
-     - met: 92.24343 deg (at least 60)
-     - met: 97.9294 deg (at least 60)
-     - met: 93.83521 deg (at least 60)
-     - met: 96.37864 deg (at least 60)
+     - met: 92.34607 deg (at least 60)
+     - met: 98.01857 deg (at least 60)
+     - met: 93.92304 deg (at least 60)
+     - met: 96.47883 deg (at least 60)
    * - ``startup``
      - met: 21.15266 us (at most 50)
      - met: 18.31931 us (at most 50)
@@ -72,29 +72,22 @@ Rows
      - met: 1.751 mV (at most 2)
      - met: 1.4583 mV (at most 2)
    * - ``amp_offset``
-     - met: 1.599482 mV (at most 10)
-     - met: 0.7537812 mV (at most 10)
-     - met: 1.250131 mV (at most 10)
-     - met: 0.9810641 mV (at most 10)
+     - met: 1.524216 mV (at most 10)
+     - met: 0.7813564 mV (at most 10)
+     - met: 1.26845 mV (at most 10)
+     - met: 0.9462246 mV (at most 10)
    * - ``ripple_margin``
-     - met: 4.408569 mV (at least 2)
-     - met: 3.985344 mV (at least 2)
-     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
-     - met: 5.195409 mV (at least 2)
+     - met: 4.30861 mV (at least 2)
+     - met: 3.887484 mV (at least 2)
+     - met: 4.193065 mV (at least 2)
+     - met: 5.085846 mV (at least 2)
    * - ``ripple_double``
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
-     - not: 1 of 1 runs gave no value: at slow_cold_rc_fast, the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log
+     - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
 
-Every row of these benches was met at every crossing that ran.
-
-Failures:
-
-- ``build/crossings/slow_fast_passives/console.log: ripple: the command of bench ripple exited with 1: "error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)""; see build/crossings/slow_fast_passives/spec/ripple/slow_cold_rc_fast/command.log``
-- ``build/crossings/slow_fast_passives/console.log: row ripple not measured``
-- ``build/crossings/slow_fast_passives/console.log: row ripple_margin not measured``
-- ``build/crossings/slow_fast_passives/console.log: row ripple_double not measured``
+Every row of these benches was met at every crossing.
 
 Runs
 ----
@@ -105,28 +98,33 @@ Runs
    * - Crossing
      - Conditions
      - Command
+     - Commit
      - Date
      - Minutes
    * - fast_low_supply
      - ff, 70 C, 2.0 V, VDDL 1.32 V, passives bcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/fast_low_supply``
-     - 2026-12-25 07:18 UTC
-     - 4.7
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 4 --out build/crossings/fast_low_supply``
+     - 3356699
+     - 2026-12-25 09:36 UTC
+     - 6.5
    * - slow_high_supply
      - ss, 0 C, 2.8 V, VDDL 1.08 V, passives wcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 2 --out build/crossings/slow_high_supply``
-     - 2026-12-25 07:23 UTC
-     - 5.5
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 4 --out build/crossings/slow_high_supply``
+     - 3356699
+     - 2026-12-25 09:43 UTC
+     - 7.9
    * - slow_fast_passives
      - ss, 0 C, 2.0 V, VDDL 1.08 V, passives bcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 2 --out build/crossings/slow_fast_passives``
-     - 2026-12-25 07:28 UTC
-     - 6.3
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 4 --out build/crossings/slow_fast_passives``
+     - 3356699
+     - 2026-12-25 09:51 UTC
+     - 7.9
    * - fast_slow_passives
      - ff, 70 C, 2.8 V, VDDL 1.32 V, passives wcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 2 --out build/crossings/fast_slow_passives``
-     - 2026-12-25 07:35 UTC
-     - 9.9
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 4 --out build/crossings/fast_slow_passives``
+     - 3356699
+     - 2026-12-25 09:59 UTC
+     - 6.6
 
 Figures
 -------
@@ -231,40 +229,40 @@ settle
      - slow_fast_passives
      - fast_slow_passives
    * - ``rest``
-     - -0.0015995
-     - -0.00075378
-     - -0.0012501
-     - -0.00098106
+     - -0.0015242
+     - -0.00078136
+     - -0.0012684
+     - -0.00094622
    * - ``high``
-     - 0.19652
-     - 0.19761
-     - 0.19676
-     - 0.19747
+     - 0.1966
+     - 0.19758
+     - 0.19674
+     - 0.1975
    * - ``low``
-     - -0.0016343
-     - -0.00075449
-     - -0.0012544
-     - -0.0010113
+     - -0.0015585
+     - -0.00078196
+     - -0.0012735
+     - -0.00097624
    * - ``exit_up``
-     - 4.1821e-05
-     - 4.4155e-05
-     - 4.2106e-05
-     - 4.3579e-05
+     - 4.1823e-05
+     - 4.4158e-05
+     - 4.2108e-05
+     - 4.3582e-05
    * - ``exit_down``
-     - 6.1836e-05
-     - 6.4189e-05
-     - 6.2126e-05
-     - 6.3606e-05
+     - 6.1838e-05
+     - 6.4192e-05
+     - 6.2127e-05
+     - 6.3609e-05
    * - ``settling_us``
-     - 1.8363
-     - 4.1889
-     - 2.1257
-     - 3.6062
+     - 1.8379
+     - 4.1916
+     - 2.1272
+     - 3.6089
    * - ``amp_offset_mv``
-     - 1.5995
-     - 0.75378
-     - 1.2501
-     - 0.98106
+     - 1.5242
+     - 0.78136
+     - 1.2685
+     - 0.94622
    * - ``amp_step_mv``
      - 198.12
      - 198.36
@@ -282,46 +280,41 @@ loop
      - slow_high_supply
      - slow_fast_passives
      - fast_slow_passives
-   * - ``rest_end``
-     - 0.88545
-     - 0.93155
-     - 0.986
-     - 0.81513
-   * - ``vref_end``
-     - 0.88634
-     - 0.93199
-     - 0.98665
-     - 0.81572
+   * - ``settled_ready_v``
+     - 2
+     - 2.7832
+     - 1.9999
+     - 2.7921
    * - ``op_shift_mv``
-     - 0.54073
-     - 0.27603
-     - 0.44438
-     - 0.33917
+     - 0.50248
+     - 0.2889
+     - 0.44514
+     - 0.31989
    * - ``op_ready_v``
      - 2
      - 2.8
      - 2
      - 2.8
    * - ``unity``
-     - 4.877e+05
-     - 2.3484e+05
-     - 4.3296e+05
-     - 2.6588e+05
+     - 4.8782e+05
+     - 2.3488e+05
+     - 4.3305e+05
+     - 2.6594e+05
    * - ``phase_deg``
-     - -87.757
-     - -82.071
-     - -86.165
-     - -83.621
+     - -87.654
+     - -81.981
+     - -86.077
+     - -83.521
    * - ``phase_margin_deg``
-     - 92.243
-     - 97.929
-     - 93.835
-     - 96.379
+     - 92.346
+     - 98.019
+     - 93.923
+     - 96.479
    * - ``unity_gain_khz``
-     - 487.7
-     - 234.84
-     - 432.96
-     - 265.88
+     - 487.82
+     - 234.88
+     - 433.05
+     - 265.94
 
 threshold
 ~~~~~~~~~
@@ -399,42 +392,42 @@ ripple
    * - ``trim_code``
      - 16
      - 16
-     - not printed
+     - 16
      - 15
    * - ``amp_pp_mv``
-     - 4.4582
-     - 3.7267
-     - not printed
-     - 3.4741
+     - 4.6082
+     - 3.8201
+     - 4.6389
+     - 3.5744
    * - ``vth_pp_mv``
-     - 4.151
-     - 2.9704
-     - not printed
-     - 3.1091
+     - 4.1427
+     - 2.9544
+     - 3.9338
+     - 3.0954
    * - ``amp_spike_mv``
-     - 2.6887
-     - 2.521
-     - not printed
-     - 2.4694
+     - 2.7742
+     - 2.6215
+     - 2.8544
+     - 2.5708
    * - ``margin_mv``
-     - 4.4086
-     - 3.9853
-     - not printed
-     - 5.1954
+     - 4.3086
+     - 3.8875
+     - 4.1931
+     - 5.0858
    * - ``comparator_toggles``
      - 0
      - 0
-     - not printed
+     - 0
      - 0
    * - ``margin_double_mv``
-     - 2.398
-     - 2.2024
-     - not printed
-     - 3.5067
+     - 2.2561
+     - 2.0243
+     - 1.9225
+     - 3.3366
    * - ``toggles_double``
      - 0
      - 0
-     - not printed
+     - 0
      - 0
 
 burst
@@ -459,20 +452,20 @@ burst
      - 2
      - 2
    * - ``rfin_mv``
-     - 22.764
+     - 22.765
      - 23.153
      - 22.946
-     - 23
+     - 22.994
    * - ``det_mv``
-     - 2.9638
-     - 3.632
-     - 3.5214
-     - 2.9954
+     - 2.9767
+     - 3.6313
+     - 3.5206
+     - 3.0002
    * - ``amp_mv``
-     - 18.802
-     - 27.829
-     - 24.611
-     - 21.403
+     - 18.806
+     - 27.856
+     - 24.614
+     - 21.425
    * - ``bit_errors``
      - 0
      - 0
