@@ -90,13 +90,13 @@ test trim-1 {trim bits are the code's binary digits, LSB first} -body {
 } -result ".param trim0=0\n.param trim1=1\n.param trim2=1\n.param trim3=1\n.param trim4=0\n"
 
 test raw-1 {the last point of an ascii raw file, by variable} -body {
-    set point [bench::raw_last [file join $cases state.raw]]
+    set point [bench::raw_last [file join $cases state_raw.txt]]
     list [dict get $point v(ready)] [dict get $point v(xref.rt)] [dict get $point time]
 } -result {2.799952168081671e+00 2.799994050000000e+00 3.000000000000000e-05}
 
 test raw-2 {a point cut short fails with the file's name} -body {
-    bench::raw_last [file join $cases state_truncated.raw]
-} -returnCodes error -match glob -result {bench: *state_truncated.raw holds 6 values of 4 variables}
+    bench::raw_last [file join $cases state_truncated_raw.txt]
+} -returnCodes error -match glob -result {bench: *state_truncated_raw.txt holds 6 values of 4 variables}
 
 test raw-3 {a file that is not a raw file fails with its name} -body {
     bench::raw_last [file join $cases garbled.data]

@@ -26,9 +26,10 @@ run from the SoC's always-on 1.2 V rail.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one
-run of `signoff run signoff/dogwatch.toml` by `.ci/run` in a fresh clone of
-commit 4f6def3 on 2026-12-25. Its verdict was SIGNOFF OPEN. The rows judge transistor benches;
-the model, the logic bench around it and the flow are not built yet.
+run of `signoff run signoff/dogwatch.toml` in a fresh clone of commit
+6ca1083 on 2026-12-25. Its verdict was SIGNOFF OPEN. The rows judge
+transistor benches; the model, the logic bench around it and the flow are
+not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -37,13 +38,13 @@ the model, the logic bench around it and the flow are not built yet.
 | ripple, VTH minus the peak of AMP under 50 mV (mV) | 2 min | 3.96 | 3.63 | 4.39 |
 | ripple doubled to 100 mV, comparator toggles | 0 | 0 | 0 | 0 |
 | settling to 1% of 0.2 V (us) | 5 | 2.91 | 4.23 | 1.83 |
-| phase margin (deg) | 60 | 95.9 | 97.5 | 93.7 (operating point from the transient fallback, pending) |
+| phase margin (deg) | 60 min | 95.9 | 97.5 | 92.7 |
 | reference current within 5% after a 10 us ramp (us) | 50 | 21.0 | 32.6 | 17.6 |
-| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.51, missed at sample 14 (pending) | | |
-| trip point sigma before trim (mV, printed) | | 3.72 | | |
+| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.01 (sample 5) | | |
+| trip point sigma before trim (mV, printed) | | 3.96 | | |
 | hold shift: AMP 20 us after READY against READY held (mV) | 0.15 | 0.070 | 0.038 | 0.141 |
 | AMP from rest 0.5 ms after a 0.25 V, 80 us overload step (mV) | 2 | 0.005 | 0.070 | 0.971 |
-| current from both rails (uA) | 6 | not measured: ngspice stopped (pending); 2.32 on the previous cells | | |
+| current from both rails (uA) | 6 | 2.68 (2.18 from the cell, 0.50 from VDDL) | | |
 | input resistance at 403 MHz (kohm) | 50 min | 317 | 405 | 226 |
 | gate ratio | 0.9 min | 0.943 | 0.949 | 0.934 |
 | largest threshold step (mV) | 2 | 1.61 | 1.65 | 1.60 |
@@ -53,16 +54,16 @@ the model, the logic bench around it and the flow are not built yet.
 | cell up first, VDDL later: false wakes / carrier seen | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | AMP minus VREF at rest (mV) | 10 | 0.92 | 0.99 | 1.24 |
 | supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 | 36.6 | 39.0 |
-| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.47 (fallback, READY low) | 0.86 | 1.06 (fallback) |
+| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.94 | 0.86 | 1.06 |
 | wake code and one-bit flips on the model | 0 | not built | | |
 | model against transistors (dB) | 1 | not built | | |
 
-The worst trim error (1.51 mV) plus the worst hold shift (0.14 mV) is
-1.65 mV, over the 1.5 mV that the design review's case F1 asks of their sum;
-both are on the pending list as the trim row. The noise figure at tt and the
-phase margin at fast_hot come from operating points that ngspice reached
-only through its transient fallback with READY low, and are not the
-circuit's own; see the pending row ``loop-operating-point``.
+The worst trim error (1.01 mV) plus the worst hold shift (0.14 mV) is
+1.15 mV, within the 1.5 mV that the design review's case F1 asks of their
+sum. The loop and noise benches take their operating point from nodesets of
+every node at the end of a 30 us settling run of the same circuit, and fail
+when READY is low there. The two stretch rows, supply rejection and the
+noise at fast_hot, are missed and listed in `signoff/pending`.
 
 The burst bench also prints the levels of the chain at the peak of the
 burst. These are schematic figures from the same run.
@@ -74,19 +75,14 @@ burst. These are schematic figures from the same run.
 | AMP above rest (mV) | 24.0 | 27.5 | 19.0 |
 | READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
-The whole CI took 376 s of wall-clock on 8 cores, the sign-off 374 s of
-it. The burst bench took 268 s at tt, 314 s at slow_cold and 257 s at
-fast_hot, trim included, within its budget of 8 minutes; those times are the
-spans of its run folders in that CI run, with the other benches sharing the
-8 cores.
+CITIME
 
-`make overload-chain` (-20 dBm for 80 us, then the wake code at -45 dBm
-0.5 ms later) was started at the three corners on the final cells but had
-not finished when this was written; its earlier runs were on cells that
-were changed afterwards. Whether the chain wakes after an overload is
-therefore not recorded yet (pending row ``overload-chain``). The overload
-row above is the stage-level figure. `make crossings` results are in
-`doc/crossings.rst`, with the commit and cells they were run on.
+OCHAIN
+
+`make crossings JOBS=4` ran the startup, input, settle, loop, threshold,
+ripple and burst benches at the four corner crossings on commit 3356699, and
+every row was met (`doc/crossings.rst`, schematic, 29 minutes with four
+jobs while three other cores were busy).
 
 ## Getting started
 
@@ -108,7 +104,7 @@ lists every part of the specification that is not built yet.
 | `make build` | the correlator's vvp for d_cosim and its standard-cell gate netlist |
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
-| `make crossings` | the shortest benches at the four corner crossings, outside CI (about 35 min on 2 cores); writes `doc/crossings.rst` |
+| `make crossings JOBS=4` | the shortest benches at the four corner crossings, outside CI (29 min with 4 jobs); writes `doc/crossings.rst` |
 | `make overload-chain CORNER=tt` | -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later, whole chain, outside CI (over an hour of one core) |
 | `tclsh design/ota_sizing.tcl` | gm/ID tables and the amplifier's sizing (about 95 s) |
 | `bash .ci/run` | what CI runs |
