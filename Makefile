@@ -19,7 +19,7 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later; outside CI,
-# over an hour of one core: make overload-chain CORNER=fast_hot
+# several hours of one core: make overload-chain CORNER=fast_hot
 overload-chain: build
 	signoff sim bench/overload_chain.toml overload_chain --corner $(CORNER) --out build/overload-chain/$(CORNER)
 

@@ -45,8 +45,11 @@ append text "vcode code_env 0 pwl($code_env)\n"
 append text "brf src_open 0 v = ([source_peak -20] * v(overload_env) + [source_peak -45] * v(code_env)) * sin(2 * pi * 403e6 * time)\n"
 append text "rsrc src_open src 50\n"
 append text [bench::correlator $wake_code]
-# same tolerance as the burst bench, which the run time needs
-append text ".options reltol=1e-3\n"
+# Over tens of thousands of carrier cycles the integration does not hold the
+# charge on the stage's floating nodes: after a 10 us overload at tt, AMP
+# ended 11.5 mV below its rest with reltol 1e-3, 1.3 mV with 1e-4 and
+# 0.01 mV with 1e-5. The -20 dBm carrier needs 1e-5.
+append text ".options reltol=1e-5\n"
 append text ".control\n"
 append text "save v(xa.detp) v(xa.detn) v(xa.amp) v(xa.vref) v(xa.vth) wake_out\n"
 append text "tran 5n $stop\n"

@@ -185,8 +185,12 @@ run of the commit that added these rows, on the schematic.
      - overload bench (row ``overload_recovery``: AMP within 2 mV of its rest
        0.5 ms after a 0.25 V, 80 us step at DETP) at every corner, in CI;
        ``make overload-chain CORNER=...`` with -20 dBm for 80 us and the
-       wake code at -45 dBm 0.5 ms later, outside CI: not finished on the
-       final cells (pending row ``overload-chain``).
+       wake code at -45 dBm 0.5 ms later, outside CI. Its runs at reltol
+       1e-3 (commit 0d9b175) did not wake at any corner, which 10 us
+       overloads at three tolerances traced to the integration's charge
+       error (failure note on charge drift under a strong carrier); the
+       bench now runs at 1e-5 and has not been run there (pending row
+       ``overload-chain``).
    * - F5
      - Under the 50 mV square ripple AMP jumped about 7 mV above VREF at each
        rising VBAT edge and reached VTH at slow_cold; the ripple row held only

@@ -75,9 +75,18 @@ burst. These are schematic figures from the same run.
 | AMP above rest (mV) | 24.0 | 27.5 | 19.0 |
 | READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
-CITIME
+That sign-off run took 741 s of wall-clock on 8 cores, three of them busy
+with other runs; the trim bench's slower ramps make it the longest bench.
 
-OCHAIN
+`make overload-chain` ran at the three corners on commit 0d9b175 with the
+burst bench's reltol of 1e-3, and the chain did not wake at any of them:
+AMP stood 100, 52 and 121 mV below VREF before the code at tt, slow_cold
+and fast_hot. Scratch runs of a 10 us overload at tt showed that shift to
+be the integration's charge error, 11.5 mV at reltol 1e-3, 1.3 mV at 1e-4
+and 0.01 mV at 1e-5 (`doc/failures/overload-chain-tolerance.rst`). The
+target now runs at 1e-5, about 8 hours of one core a corner, and whether
+the chain wakes after an overload is not recorded yet (pending row
+`overload-chain`). The stage-level overload row above is met.
 
 `make crossings JOBS=4` ran the startup, input, settle, loop, threshold,
 ripple and burst benches at the four corner crossings on commit 3356699, and
@@ -105,7 +114,7 @@ lists every part of the specification that is not built yet.
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
 | `make crossings JOBS=4` | the shortest benches at the four corner crossings, outside CI (29 min with 4 jobs); writes `doc/crossings.rst` |
-| `make overload-chain CORNER=tt` | -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later, whole chain, outside CI (over an hour of one core) |
+| `make overload-chain CORNER=tt` | -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later, whole chain, outside CI (about 8 hours of one core at reltol 1e-5, estimated) |
 | `tclsh design/ota_sizing.tcl` | gm/ID tables and the amplifier's sizing (about 95 s) |
 | `bash .ci/run` | what CI runs |
 
