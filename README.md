@@ -76,7 +76,9 @@ burst. These are schematic figures from the same run.
 | READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
 That sign-off run took 741 s of wall-clock on 8 cores, three of them busy
-with other runs; the trim bench's slower ramps make it the longest bench.
+with other runs. Its longest benches were the burst bench at slow_cold
+(557 s from the first to the last file of its run folder) and the trim
+bench's 20 samples (490 s).
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
