@@ -211,8 +211,13 @@ run of the commit that added these rows, on the schematic.
      - The burst bench was listed at about 15 minutes of one core at each
        corner, trim included, against a budget of 8 minutes.
      - CI time
-     - None needed: in the CI run of commit 4f6def3 the burst bench took
-       268, 314 and 257 s at tt, slow_cold and fast_hot, trim included, with
-       the other benches sharing 8 cores; the row is off the pending list.
-     - CI run of commit 4f6def3 (spans of the burst bench's run folders; the
-       whole CI 376 s of wall-clock).
+     - None in the bench. In the CI run of commit 4f6def3 it took 268, 314
+       and 257 s at tt, slow_cold and fast_hot, trim included. Since the
+       trim bench's slower ramps (about 100 s a sample) share the cores, the
+       CI run of commit abdb7c1 gave 459, 553 and 444 s, over the 8 minutes
+       at slow_cold; alone on the machine it took 437 s there. The whole CI
+       took 681 s. The plan's per-bench budgets are listed as pending
+       (row ``bench-budgets``).
+     - CI runs of commits 4f6def3 and abdb7c1 (spans of the burst bench's
+       run folders), and ``signoff sim signoff/dogwatch.toml burst --corner
+       slow_cold`` alone.

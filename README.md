@@ -75,10 +75,14 @@ burst. These are schematic figures from the same run.
 | AMP above rest (mV) | 24.0 | 27.5 | 19.0 |
 | READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
-That sign-off run took 741 s of wall-clock on 8 cores, three of them busy
-with other runs. Its longest benches were the burst bench at slow_cold
-(557 s from the first to the last file of its run folder) and the trim
-bench's 20 samples (490 s).
+The whole CI, `.ci/run` in a fresh clone of commit abdb7c1 with an empty
+HOME, took 681 s of wall-clock on 8 cores, the sign-off 677 s of it. Its
+verdict was SIGNOFF OPEN and its figures were those above. The longest
+benches were the burst bench, 459, 553 and 444 s at tt, slow_cold and
+fast_hot with the trim search and the other benches sharing the cores (spans
+of its run folders), and the trim bench's 20 samples, about 100 s each and
+457 s in all. Alone on the machine, `signoff sim signoff/dogwatch.toml burst
+--corner slow_cold` took 437 s.
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
