@@ -25,9 +25,10 @@ run from the SoC's always-on 1.2 V rail.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-run of `signoff run signoff/dogwatch.toml` in a fresh clone of commit
-6ca1083 on 2026-12-25. Its verdict was SIGNOFF OPEN. The rows judge
+Every figure below is from the schematic (no layout is drawn yet), from the
+`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1 on
+2026-12-25; a sign-off run of commit 6ca1083 gave the same figures. Its
+verdict was SIGNOFF OPEN. The rows judge
 transistor benches; the model, the logic bench around it and the flow are
 not built yet.
 
@@ -76,8 +77,7 @@ burst. These are schematic figures from the same run.
 | READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
 
 The whole CI, `.ci/run` in a fresh clone of commit abdb7c1 with an empty
-HOME, took 681 s of wall-clock on 8 cores, the sign-off 677 s of it. Its
-verdict was SIGNOFF OPEN and its figures were those above. The longest
+HOME, took 681 s of wall-clock on 8 cores, the sign-off 677 s of it. The longest
 benches were the burst bench, 459, 553 and 444 s at tt, slow_cold and
 fast_hot with the trim search and the other benches sharing the cores (spans
 of its run folders), and the trim bench's 20 samples, about 100 s each and
