@@ -113,8 +113,6 @@ proc crossings::table {header rows} {
     return $text\n
 }
 
-# every crossing's run read back, its figures and its failures; writes the
-# page and returns the failures, each naming its console
 # the commit that a run is made from, and whether the checkout had changes
 proc crossings::checkout {} {
     variable root
@@ -130,6 +128,8 @@ proc crossings::checkout {} {
     return $commit
 }
 
+# every crossing's run read back, its figures and its failures; writes the
+# page and returns the failures, each naming its console
 proc crossings::report {path} {
     variable root
     variable benches
