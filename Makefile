@@ -2,13 +2,30 @@ CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all build burst test signoff sim overload-chain crossings clean
+.PHONY: all build burst test signoff sim overload-chain crossings clean layout pictures
 
 all: build burst
 
 include rtl/rtl.mk
 
-build: rtl
+build: rtl layout
+
+# drawn core, one Magic script a block
+LAYOUT_CELLS := dw_detector dw_feedback dw_ota
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rhigh_layers.py
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -3 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/$*/$*.gds $@
+
+# pictures of the drawn blocks, committed beside their scripts
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds layout/$$cell.png || exit 1; done
 
 # main job: the -45 dBm burst at the typical corner
 burst: build

@@ -7,9 +7,8 @@ XOTA VBAT VSS INP INN AMP BN BP dw_ota
 XTH VBAT VSS VDDL BP VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTH dw_threshold
 XCMP VBAT VDDL VSS BN AMP VTH READY RX_N dw_comparator
 
-* estimated wire loads between blocks, until the core is drawn
-CWDETP DETP VSS 5f
-CWDETN DETN VSS 5f
+* estimated wire loads between blocks; DETP and DETN join two drawn
+* leaves, whose extracted wiring replaces theirs
 CWAMP AMP VSS 10f
 CWVTH VTH VSS 5f
 CWVREF VREF VSS 20f

@@ -8,7 +8,8 @@ set files [lsort [concat \
     [glob -nocomplain [file join $root design tests *.test]] \
     [glob -nocomplain [file join $root bench tests *.test]] \
     [glob -nocomplain [file join $root rtl tb *.test]] \
-    [glob -nocomplain [file join $root model tests *.test]]]]
+    [glob -nocomplain [file join $root model tests *.test]] \
+    [glob -nocomplain [file join $root layout tests *.test]]]]
 
 set passed 0
 set failed 0

@@ -1,0 +1,73 @@
+# procedures shared by the layout scripts; coordinates are in um
+
+namespace eval layout {
+    variable script ""
+    variable layers {}
+}
+
+proc layout::fail {message} {
+    variable script
+    puts stderr "$script: $message"
+    exit 1
+}
+
+proc layout::start {cell} {
+    variable script
+    variable layers
+    set script [file tail [info script]]
+    set layers [tech layers *]
+    random seed 12345
+    cellname create $cell
+    load $cell
+    select clear
+}
+
+proc layout::check_layer {layer} {
+    variable layers
+    if {[lsearch -exact $layers $layer] < 0} {
+        fail "layer $layer is unknown to the kit"
+    }
+}
+
+# a kit device with its centre at x y
+proc layout::device {name type x y parameters} {
+    set parameters [dict merge [sg13g2::${type}_defaults] $parameters]
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$parameters
+    set cell [instance list celldef $name]
+    if {$cell eq ""} {
+        fail "the generator drew no $type for $name"
+    }
+    # the generators give FIXED_BBOX only to devices with a guard ring, and
+    # centre the others on their bounding box
+    select cell $name
+    lassign [box values] box_left box_bottom box_right box_top
+    set fixed [cellname list property $cell FIXED_BBOX]
+    if {$fixed eq ""} {
+        set fixed [list [expr {($box_left - $box_right) / 2.0}] [expr {($box_bottom - $box_top) / 2.0}]]
+    }
+    lassign $fixed left bottom
+    move to [expr {$box_left + $x + $left}]um [expr {$box_bottom + $y + $bottom}]um
+    select clear
+}
+
+proc layout::rect {layer x0 y0 x1 y1} {
+    check_layer $layer
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc layout::pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc layout::finish {cell} {
+    select clear
+    gds write $cell.gds
+    if {![file exists $cell.gds]} {
+        fail "no $cell.gds was written"
+    }
+    exit 0
+}
