@@ -1,7 +1,9 @@
 # python3 layout/picture.py LAYOUT.gds PICTURE.png
 # A small picture of a drawn block in the kit's layer colours.
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -25,3 +27,12 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 view.save_image_with_options(target, 640, 640, 0, 0, 0, db.DBox(), False)
+
+# a text chunk before IEND that names the generator
+note = b"Comment\0made by layout/picture.py from " + os.path.basename(source).encode()
+chunk = struct.pack(">I", len(note)) + b"tEXt" + note + struct.pack(">I", zlib.crc32(b"tEXt" + note))
+with open(target, "rb") as picture:
+    data = picture.read()
+end = data.rindex(b"IEND") - 4
+with open(target, "wb") as picture:
+    picture.write(data[:end] + chunk + data[end:])
