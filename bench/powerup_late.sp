@@ -26,6 +26,11 @@ vrst rst_src 0 pwl(0 0 250u 0 250.01u {vlogic})
 rrst rst_src rst_n 1k
 crst rst_n 0 20f
 crx rx_n 0 10f
+
+* At tt the run stopped on 'timestep too small' at BN where VDDL crosses the
+* correlator's input threshold (235 us), once the L-match was retuned on the
+* extracted input; a current tolerance of 0.1 pA runs through.
+.options abstol=1e-13
 .model to_logic adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic}
 .model to_number dac_bridge out_low=0 out_high=1
 .model correlator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dw_correlator.vvp"]
