@@ -8,7 +8,9 @@ covers it. Benches are run by ``signoff run signoff/dogwatch.toml`` in CI
 unless the row says otherwise. Cases S1 and S2 come from a second reading of
 the plan, made after the first cut was under way, and cases F1 to F6 from a
 review of the first cut's runs. Their figures are in the README, from the CI
-run of the commit that added these rows, on the schematic.
+run of the commit that added these rows, on the schematic. Cases L1 to L3
+come from the first runs with dw_detector, dw_feedback and dw_ota
+extracted, and their figures are the README's extracted ones.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +37,9 @@ run of the commit that added these rows, on the schematic.
        allowance included.
      - ``tclsh design/ota_sizing.tcl`` prints 4.13 us at slow_cold (run by
        hand, not in CI, about 95 s); settle bench at every corner (row
-       ``settling``) on the schematic. The extracted run comes with the drawn
-       core.
+       ``settling``), in CI: 4.23 us at slow_cold on the schematic (CI run
+       of abdb7c1) and 4.39 us with the core extracted (sign-off run of
+       34f767a).
    * - R3
      - A string current from the beta multiplier alone makes the step grow
        14% from 27 to 70 C, and code 0 was said to lie both above and below
@@ -221,3 +224,38 @@ run of the commit that added these rows, on the schematic.
      - CI runs of commits 4f6def3 and abdb7c1 (spans of the burst bench's
        run folders), and ``signoff sim signoff/dogwatch.toml burst --corner
        slow_cold`` alone.
+   * - L1
+     - With dw_feedback drawn, AMP rested 36, 23 and 40 mV from VREF at tt,
+       slow_cold and fast_hot. READY's route passed XRP's well and the INP
+       drop, 0.58 fF from READY to INP against 0.05 fF to INN, and the
+       charge of READY's edge stays on the input nodes once the hold
+       switches open.
+     - blocks rows ``amp_offset`` and ``hold_shift``
+     - READY runs from each switch's outer gate contact to the block's edge
+       and round it, 8 um from every input-node shape (8.4 and 9.1 aF).
+       The INP drop sits 0.8 um nearer its switch, so that INP takes the
+       0.6 aF that offsets the edge's charge on AMP through XSN's gate over
+       its well (failure note on READY's edge on the drawn input nodes).
+     - settle bench (row ``amp_offset``: 1.08, 1.12 and 1.41 mV) and
+       powerup_trimmed bench (row ``hold_shift``: 0.050, 0.036 and
+       0.118 mV) at every corner, extracted, in CI.
+   * - L2
+     - The first drawing of dw_feedback gave a closed-loop gain of 9.63 at
+       fast_hot against 9.90 on the schematic: 2.14 fF of wiring from AMP
+       to INN, 5.6% of Cf.
+     - stage gain 3.7% low, so every level at AMP is lower
+     - AMP leaves XCFN away from INN under the dummy ring, with a VREF
+       strip between them, and meets INN only inside XRN and XSN (failure
+       note on the closed-loop gain of the drawn array).
+     - ``signoff run signoff/dw_feedback.toml``, row ``gain_error`` (at most
+       2%, 0.009 to 0.052% extracted), in CI.
+   * - L3
+     - The L-match was tuned on the schematic's input at tt (317 kohm,
+       16.9 fF). The drawn detector's input is 174 kohm and 24.3 fF, which
+       detuned it, and RFIN fell from 23.0 to 21.8 mV peak at -45 dBm at
+       tt.
+     - less burst margin
+     - The L-match is tuned again on the extracted input at tt
+       (``tclsh bench/lmatch.tcl 174.31 24.27 > bench/lmatch.inc``): RFIN
+       is 22.5 mV and AMP 23.4 mV above rest at tt.
+     - burst bench at every corner, extracted, in CI (row ``burst``).

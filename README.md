@@ -5,8 +5,10 @@ SoC on IHP SG13G2. It detects an 8-bit on-off keyed wake-up code on the
 403 MHz telemetry carrier at -45 dBm and 100 kb/s and asserts `WAKE` when the
 code set on its pins arrives. The analog chain runs from the lithium-iodine
 cell (2.0 to 2.8 V) on sg13_hv devices, rhigh, rsil and cap_cmim, and draws
-about 2.3 uA at typical. The correlator and the comparator's output inverter
-run from the SoC's always-on 1.2 V rail.
+about 2.6 uA at typical. The correlator and the comparator's output inverter
+run from the SoC's always-on 1.2 V rail. The detector and the baseband
+stage (dw_detector, dw_feedback, dw_ota) are drawn in Magic and simulated
+from their extracted layout; the other analog blocks are still schematics.
 
 ```
  RF 50 ohm -- L-match (off chip, coil Q 15) -- RFIN
@@ -25,56 +27,81 @@ run from the SoC's always-on 1.2 V rail.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1 on
-2026-12-25; a sign-off run of commit 6ca1083 gave the same figures. Its
-verdict was SIGNOFF OPEN. The rows judge
-transistor benches; the model, the logic bench around it and the flow are
-not built yet.
+Each cell gives the schematic figure, then the figure with dw_detector,
+dw_feedback and dw_ota extracted (capacitance only), with dw_reference,
+dw_threshold and dw_comparator still simulated from their schematics, as
+signoff's notes say. The schematic figures are from the
+`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1. The
+extracted figures are from `signoff run signoff/dogwatch.toml` on commit
+34f767a, on 2026-12-25, except the two rows of the late power-up, which come
+from `signoff sim signoff/dogwatch.toml powerup_late --corner
+tt,slow_cold,fast_hot` on commit 4443808 after the fix of its time step
+(failure note on the late power-up's time step). The L-match was retuned on
+the extracted input for the second set, so RFIN differs between the two.
+The rows judge transistor benches; the model, the logic bench around it
+and the flow are not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| burst, bits 1 then 0 at -45 dBm after trim (bit errors) | 0 | 0 | 0 | 0 |
-| ripple, comparator toggles | 0 | 0 | 0 | 0 |
-| ripple, VTH minus the peak of AMP under 50 mV (mV) | 2 min | 3.96 | 3.63 | 4.39 |
-| ripple doubled to 100 mV, comparator toggles | 0 | 0 | 0 | 0 |
-| settling to 1% of 0.2 V (us) | 5 | 2.91 | 4.23 | 1.83 |
-| phase margin (deg) | 60 min | 95.9 | 97.5 | 92.7 |
-| reference current within 5% after a 10 us ramp (us) | 50 | 21.0 | 32.6 | 17.6 |
-| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.01 (sample 5) | | |
-| trip point sigma before trim (mV, printed) | | 3.96 | | |
-| hold shift: AMP 20 us after READY against READY held (mV) | 0.15 | 0.070 | 0.038 | 0.141 |
-| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step (mV) | 2 | 0.005 | 0.070 | 0.971 |
-| current from both rails (uA) | 6 | 2.68 (2.18 from the cell, 0.50 from VDDL) | | |
-| input resistance at 403 MHz (kohm) | 50 min | 317 | 405 | 226 |
-| gate ratio | 0.9 min | 0.943 | 0.949 | 0.934 |
-| largest threshold step (mV) | 2 | 1.61 | 1.65 | 1.60 |
-| largest threshold step over 20 mismatch samples, 3 sigma (mV) | 2 | 1.81 | | |
+| burst, bits 1 then 0 at -45 dBm after trim (bit errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| ripple, comparator toggles | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| ripple, VTH minus the peak of AMP under 50 mV (mV) | 2 min | 3.96 / 3.88 | 3.63 / 3.52 | 4.39 / 4.35 |
+| ripple doubled to 100 mV, comparator toggles | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| settling to 1% of 0.2 V (us) | 5 | 2.91 / 3.02 | 4.23 / 4.39 | 1.83 / 1.90 |
+| phase margin (deg) | 60 min | 95.9 / 91.3 | 97.5 / 92.1 | 92.7 / 89.0 |
+| reference current within 5% after a 10 us ramp (us) | 50 | 21.0 / 21.0 | 32.6 / 32.6 | 17.6 / 17.6 |
+| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.01 (sample 5) / 1.06 (sample 20) | | |
+| trip point sigma before trim (mV, printed) | | 3.96 / 3.35 | | |
+| hold shift: AMP 20 us after READY against READY held (mV) | 0.15 | 0.070 / 0.050 | 0.038 / 0.036 | 0.141 / 0.118 |
+| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step (mV) | 2 | 0.005 / 0.046 | 0.070 / 0.185 | 0.971 / 0.828 |
+| current from both rails (uA) | 6 | 2.68 / 2.60 | | |
+| input resistance at 403 MHz (kohm) | 50 min | 317 / 174 | 405 / 195 | 226 / 151 |
+| gate ratio | 0.9 min | 0.943 / 0.930 | 0.949 / 0.938 | 0.934 / 0.919 |
+| largest threshold step (mV) | 2 | 1.61 / 1.61 | 1.65 / 1.65 | 1.60 / 1.60 |
+| largest threshold step over 20 mismatch samples, 3 sigma (mV) | 2 | 1.81 / 1.81 | | |
 | false wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | carrier seen after a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| cell up first, VDDL later: false wakes / carrier seen | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| AMP minus VREF at rest (mV) | 10 | 0.92 | 0.99 | 1.24 |
-| supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 | 36.6 | 39.0 |
-| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.94 | 0.86 | 1.06 |
+| cell up first, VDDL later: false wakes and carrier seen | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| AMP minus VREF at rest (mV) | 10 | 0.92 / 1.08 | 0.99 / 1.12 | 1.24 / 1.41 |
+| supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 / 34.9 | 36.6 / 33.7 | 39.0 / 38.2 |
+| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.94 / 0.94 | 0.86 / 0.86 | 1.06 / 1.06 |
 | wake code and one-bit flips on the model | 0 | not built | | |
 | model against transistors (dB) | 1 | not built | | |
 
-The worst trim error (1.01 mV) plus the worst hold shift (0.14 mV) is
-1.15 mV, within the 1.5 mV that the design review's case F1 asks of their
-sum. The loop and noise benches take their operating point from nodesets of
-every node at the end of a 30 us settling run of the same circuit, and fail
-when READY is low there. The two stretch rows, supply rejection and the
-noise at fast_hot, are missed and listed in `signoff/pending`.
+The current is 2.09 uA from the cell and 0.51 uA from VDDL (extracted). A
+first sign-off run of commit 6ed41f3, with the L-match of the schematic,
+gave 0.06 uA from VDDL over the same 26 to 30 us window with the same
+analog state (AMP 9 mV below VTH and RX_N high in both), which was not
+traced further. The worst trim error (1.06 mV) plus the worst hold shift
+(0.12 mV) is 1.18 mV, within the 1.5 mV that the design review's case F1
+asks of their sum. The loop and noise benches take their operating point
+from nodesets of every node at the end of a 30 us settling run of the same
+circuit, and fail when READY is low there. The two stretch rows, supply
+rejection and the noise at fast_hot, are missed and listed in
+`signoff/pending`.
 
 The burst bench also prints the levels of the chain at the peak of the
-burst. These are schematic figures from the same run.
+burst (schematic / extracted, same runs).
 
 | Node | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| RFIN (mV peak) | 23.0 | 23.1 | 22.8 |
-| DETP minus DETN (mV) | 3.34 | 3.60 | 3.00 |
-| AMP above rest (mV) | 24.0 | 27.5 | 19.0 |
-| READY after the start of the supply ramp (us, powerup bench) | 112 | 196 | 60 |
+| RFIN (mV peak) | 23.0 / 22.5 | 23.1 / 22.6 | 22.8 / 22.3 |
+| DETP minus DETN (mV) | 3.34 / 2.84 | 3.60 / 3.14 | 3.00 / 2.47 |
+| AMP above rest (mV) | 24.0 / 23.4 | 27.5 / 26.8 | 19.0 / 18.6 |
+| READY after the start of the supply ramp (us, powerup bench) | 112 / 112 | 196 / 195 | 60 / 60 |
+
+The drawn blocks have their own analog configurations, each signed off
+with DRC and LVS clean and its rows met. These figures come from
+`signoff run signoff/dw_detector.toml` (and the other two) on commit
+6ed41f3, on the extracted layout.
+
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| dw_detector | share of RFIN at the signal gate, 403 MHz | 0.9 min | 0.930 | 0.937 | 0.921 |
+| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 0.027 | 0.052 | 0.009 |
+| dw_ota | open-loop gain at 1 Hz (dB) | 66 min | 103.3 | 104.2 | 101.6 |
+| each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 0 and 4.50 | | |
+| each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
 
 The whole CI, `.ci/run` in a fresh clone of commit abdb7c1 with an empty
 HOME, took 681 s of wall-clock on 8 cores, the sign-off 677 s of it. The longest
@@ -97,18 +124,20 @@ the chain wakes after an overload is not recorded yet (pending row
 `make crossings JOBS=4` ran the startup, input, settle, loop, threshold,
 ripple and burst benches at the four corner crossings on commit 3356699, and
 every row was met (`doc/crossings.rst`, schematic, 29 minutes with four
-jobs while three other cores were busy).
+jobs while three other cores were busy). They have not been run again with
+the core extracted.
 
 ## Getting started
 
 ```
-make            # build the correlator views, then the -45 dBm burst at tt
+make            # build the correlator views and the drawn core, then the -45 dBm burst at tt
 make test       # tcltest suites and the correlator's Icarus benches
 ```
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. `signoff run signoff/dogwatch.toml` runs every bench
+machines, together with ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's
+Python module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff run signoff/dogwatch.toml` runs every bench
 at the three corners and the mismatch samples, and holds each figure to its
 limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every miss is listed in `signoff/pending`, which also
@@ -116,7 +145,10 @@ lists every part of the specification that is not built yet.
 
 | Command | What it does |
 |---|---|
-| `make build` | the correlator's vvp for d_cosim and its standard-cell gate netlist |
+| `make build` | the correlator's vvp for d_cosim, its standard-cell gate netlist and the drawn core's GDS |
+| `make layout` | the GDS of dw_detector, dw_feedback and dw_ota in `build/layout/`, one Magic script each |
+| `make pictures` | the PNG of each drawn block beside its script in `layout/` |
+| `signoff run signoff/dw_ota.toml` | DRC, LVS, extraction and the rows of one drawn block (also dw_detector, dw_feedback) |
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
 | `make crossings JOBS=4` | the shortest benches at the four corner crossings, outside CI (29 min with 4 jobs); writes `doc/crossings.rst` |
@@ -141,26 +173,69 @@ lists every part of the specification that is not built yet.
 
 ## Blocks
 
-| Cell | File | Current at tt |
-|---|---|---|
-| dw_reference | `cells/dw_reference.spice` | 0.34 uA |
-| dw_detector | `cells/dw_detector.spice` | 0.30 uA |
-| dw_feedback | `cells/dw_feedback.spice` | none |
-| dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode |
-| dw_threshold | `cells/dw_threshold.spice` | 0.20 uA |
-| dw_comparator | `cells/dw_comparator.spice` | 0.16 uA |
-| dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle |
+| Cell | File | Current at tt | Layout | Area (um^2) |
+|---|---|---|---|---|
+| dw_reference | `cells/dw_reference.spice` | 0.34 uA | not drawn | |
+| dw_detector | `cells/dw_detector.spice` | 0.30 uA | `layout/dw_detector.tcl` | 2186 |
+| dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 4703 |
+| dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2268 |
+| dw_threshold | `cells/dw_threshold.spice` | 0.20 uA | not drawn | |
+| dw_comparator | `cells/dw_comparator.spice` | 0.16 uA | not drawn | |
+| dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle | not placed | |
 
-`cells/dw_analog.spice` joins the analog cells with estimated wire loads. The
-block currents come from hand runs of each block's schematic at tt: the
+`cells/dw_analog.spice` joins the analog cells with estimated wire loads
+on the nets that reach a block not drawn yet (AMP, VTH, VREF, BN, BP);
+DETP and DETN join two drawn blocks and carry only their extracted wiring.
+The block currents come from hand runs of each block's schematic at tt: the
 detector's with an ideal 50 nA bias in place of dw_reference, the
 correlator's from its gate netlist on the kit's transistors with the clock
 running. Those hand runs predate the output diode that dw_ota gained for
 the ripple repair, whose I_u is taken from the sizing and was not run on
-its own; the current bench gives 2.32 uA at tt for the whole chain. The production trim is `trim/trim.tcl`, and its trials in
-simulation are `trim/sim.tcl`. The design review and its coverage are in
+its own; the current bench gives 2.60 uA at tt for the whole chain with the
+core extracted. The areas are signoff's figures of the drawn cells. The
+production trim is `trim/trim.tcl`, and its trials in simulation are
+`trim/sim.tcl`. The design review and its coverage are in
 `doc/design_review.rst`, and each design failure met so far has a note in
 `doc/failures/`.
+
+## Layout
+
+Each drawn block is one Magic script in `layout/`, run headless with the
+kit's start-up file by `make layout`. The scripts place the kit's own
+device generators (`sg13g2::sg13_hv_nmos`, `sg13_hv_pmos`, `cap_cmim`,
+`rhigh`) through `layout/common.tcl` and draw their wiring as rectangles.
+Magic leaves the nSD and EXTBlock layers out of rhigh, so
+`layout/rhigh_layers.py` adds them over each resistor body before the GDS
+is signed off. The GDS goes to `build/layout/` and is never committed.
+
+| Block | Matching |
+|---|---|
+| dw_detector | arm transistors as four 4/1 um fingers A B B A between two dummies; current sinks A B B A between dummies; the two 14 um coupling capacitors side by side between dummy plates; the two 96 um gate resistors as nine mirrored strips each between dummy strips; substrate ties as six strips beside the transistor rows and the resistors |
+| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a common-centroid 4 x 6 core, the P side the N side turned by 180 degrees, with two dummies, inside a ring of 24 dummies, every dummy on VREF; READY kept 8 um from every input-node shape |
+| dw_ota | input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well on TAIL; load mirror as six rows D A B B A D; the 112.6 um zero resistor as eight strips in series |
+
+`layout/rules.tcl` measures two of the kit's rules on each GDS, as the
+project's own check beside the kit's DRC deck: the largest distance from
+any part of an N+ area outside an n-well to a substrate tie (LU.b, at most
+20 um) and the pairs of separate shapes closer than the space beside a wide
+line allows (0.22 um beside Metal1 over 0.3 um wide, 0.24 um beside Metal2
+to Metal5 over 0.39 um, each over a run above 1 um; 0.6 um where width and
+run pass 10 um; 5 um beside TopMetal2 over 5 um wide, run above 50 um).
+It samples the N+ areas on a 0.05 um grid, so a distance reads at most
+0.04 um short, and it does not look at notches within one shape, which the
+kit's deck still judges. dw_feedback has no N+ area outside a well and
+uses no TopMetal2, so both read zero there. The planted fault
+`tests/faults/detector_tie_far.patch` draws the ties of the detector's two
+transistor rows 41 um up, and the LU.b row of `signoff/dw_detector.toml`
+then fails (`tclsh layout/rules.tcl` on a patched copy reads 28.5 um). Moving any one tie strip alone leaves every N+ area
+within about 13.5 um of another (a hand estimate while drawing), so the
+fault moves the three.
+
+![dw_detector](layout/dw_detector.png)
+
+![dw_feedback](layout/dw_feedback.png)
+
+![dw_ota](layout/dw_ota.png)
 
 ## Operation
 
