@@ -38,16 +38,21 @@ proc layout::device {name type x y parameters} {
     if {$cell eq ""} {
         fail "the generator drew no $type for $name"
     }
-    # the generators give FIXED_BBOX only to devices with a guard ring, and
-    # centre the others on their bounding box
+    # gencell puts the FIXED_BBOX corner at the box; the generators give that
+    # property only to devices with a guard ring and centre the others on
+    # their bounding box
     select cell $name
     lassign [box values] box_left box_bottom box_right box_top
     set fixed [cellname list property $cell FIXED_BBOX]
-    if {$fixed eq ""} {
-        set fixed [list [expr {($box_left - $box_right) / 2.0}] [expr {($box_bottom - $box_top) / 2.0}]]
+    if {$fixed ne ""} {
+        lassign $fixed left bottom
+        set left [expr {$box_left + $left}]
+        set bottom [expr {$box_bottom + $bottom}]
+    } else {
+        set left [expr {($box_left - $box_right) / 2.0}]
+        set bottom [expr {($box_bottom - $box_top) / 2.0}]
     }
-    lassign $fixed left bottom
-    move to [expr {$box_left + $x + $left}]um [expr {$box_bottom + $y + $bottom}]um
+    move to [expr {$x + $left}]um [expr {$y + $bottom}]um
     select clear
 }
 
