@@ -38,8 +38,8 @@ extracted, and their figures are the README's extracted ones.
      - ``tclsh design/ota_sizing.tcl`` prints 4.13 us at slow_cold (run by
        hand, not in CI, about 95 s); settle bench at every corner (row
        ``settling``), in CI: 4.23 us at slow_cold on the schematic (CI run
-       of abdb7c1) and 4.39 us with the core extracted (sign-off run of
-       34f767a).
+       of abdb7c1) and 4.39 us with the core extracted (CI run of
+       cc75b78).
    * - R3
      - A string current from the beta multiplier alone makes the step grow
        14% from 27 to 70 C, and code 0 was said to lie both above and below
@@ -219,7 +219,8 @@ extracted, and their figures are the README's extracted ones.
        trim bench's slower ramps (about 100 s a sample) share the cores, the
        CI run of commit abdb7c1 gave 459, 553 and 444 s, over the 8 minutes
        at slow_cold; alone on the machine it took 437 s there. The whole CI
-       took 681 s. The plan's per-bench budgets are listed as pending
+       took 681 s. With the core extracted, the CI run of commit cc75b78
+       gave 467, 693 and 460 s, and the whole CI 735 s. The plan's per-bench budgets are listed as pending
        (row ``bench-budgets``).
      - CI runs of commits 4f6def3 and abdb7c1 (spans of the burst bench's
        run folders), and ``signoff sim signoff/dogwatch.toml burst --corner

@@ -31,15 +31,14 @@ Each cell gives the schematic figure, then the figure with dw_detector,
 dw_feedback and dw_ota extracted (capacitance only), with dw_reference,
 dw_threshold and dw_comparator still simulated from their schematics, as
 signoff's notes say. The schematic figures are from the
-`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1. The
-extracted figures are from `signoff run signoff/dogwatch.toml` on commit
-34f767a, on 2026-12-25, except the two rows of the late power-up, which come
-from `signoff sim signoff/dogwatch.toml powerup_late --corner
-tt,slow_cold,fast_hot` on commit 4443808 after the fix of its time step
-(failure note on the late power-up's time step). The L-match was retuned on
-the extracted input for the second set, so RFIN differs between the two.
-The rows judge transistor benches; the model, the logic bench around it
-and the flow are not built yet.
+`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1, and the
+extracted ones from that of the CI run of commit cc75b78, both on
+2026-12-25 and both SIGNOFF OPEN. A sign-off run of commit 34f767a gave the
+same extracted figures, except that the late power-up stopped on its time
+step at tt before its fix (failure note on the late power-up's time step).
+The L-match was retuned on the extracted input for the second set, so RFIN
+differs between the two. The rows judge transistor benches; the model, the
+logic bench around it and the flow are not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -71,8 +70,8 @@ and the flow are not built yet.
 The current is 2.09 uA from the cell and 0.51 uA from VDDL (extracted). A
 first sign-off run of commit 6ed41f3, with the L-match of the schematic,
 gave 0.06 uA from VDDL over the same 26 to 30 us window with the same
-analog state (AMP 9 mV below VTH and RX_N high in both), which was not
-traced further. The worst trim error (1.06 mV) plus the worst hold shift
+analog state (AMP 9 mV below VTH and RX_N high in both, from scratch reruns
+of both decks), and the difference was not traced further. The worst trim error (1.06 mV) plus the worst hold shift
 (0.12 mV) is 1.18 mV, within the 1.5 mV that the design review's case F1
 asks of their sum. The loop and noise benches take their operating point
 from nodesets of every node at the end of a 30 us settling run of the same
@@ -90,10 +89,11 @@ burst (schematic / extracted, same runs).
 | AMP above rest (mV) | 24.0 / 23.4 | 27.5 / 26.8 | 19.0 / 18.6 |
 | READY after the start of the supply ramp (us, powerup bench) | 112 / 112 | 196 / 195 | 60 / 60 |
 
-The drawn blocks have their own analog configurations, each signed off
-with DRC and LVS clean and its rows met. These figures come from
-`signoff run signoff/dw_detector.toml` (and the other two) on commit
-6ed41f3, on the extracted layout.
+The drawn blocks have their own analog configurations, each SIGNOFF PASS
+with DRC and LVS clean and its rows met on the extracted layout. These
+figures come from `signoff run signoff/dw_detector.toml` and the other two
+in the CI run of commit cc75b78 (the same as on commit 6ed41f3). Each block
+extracts in about a second.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -103,13 +103,14 @@ with DRC and LVS clean and its rows met. These figures come from
 | each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 0 and 4.50 | | |
 | each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
 
-The whole CI, `.ci/run` in a fresh clone of commit abdb7c1 with an empty
-HOME, took 681 s of wall-clock on 8 cores, the sign-off 677 s of it. The longest
-benches were the burst bench, 459, 553 and 444 s at tt, slow_cold and
-fast_hot with the trim search and the other benches sharing the cores (spans
-of its run folders), and the trim bench's 20 samples, about 100 s each and
-457 s in all. Alone on the machine, `signoff sim signoff/dogwatch.toml burst
---corner slow_cold` took 437 s.
+The whole CI, `.ci/run` in a fresh clone of commit cc75b78 with an empty
+HOME, took 735 s of wall-clock on 8 cores, the sign-off of the four
+configurations 731 s of it. The longest benches were the burst bench, 467,
+693 and 460 s at tt, slow_cold and fast_hot with the trim search and the
+other benches sharing the cores (spans of its run folders), and the trim
+bench's 20 samples, 72 to 97 s each and 451 s in all. A separate
+`signoff sim signoff/dogwatch.toml burst --corner tt` of commit 34f767a's
+deck took 455 s with the core extracted.
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
