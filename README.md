@@ -199,6 +199,14 @@ production trim is `trim/trim.tcl`, and its trials in simulation are
 `doc/design_review.rst`, and each design failure met so far has a note in
 `doc/failures/`.
 
+The drawn blocks, from their GDS (`make pictures`):
+
+![dw_detector](layout/dw_detector.png)
+
+![dw_feedback](layout/dw_feedback.png)
+
+![dw_ota](layout/dw_ota.png)
+
 ## Layout
 
 Each drawn block is one Magic script in `layout/`, run headless with the
@@ -231,12 +239,6 @@ transistor rows 41 um up, and the LU.b row of `signoff/dw_detector.toml`
 then fails (`tclsh layout/rules.tcl` on a patched copy reads 28.5 um). Moving any one tie strip alone leaves every N+ area
 within about 13.5 um of another (a hand estimate while drawing), so the
 fault moves the three.
-
-![dw_detector](layout/dw_detector.png)
-
-![dw_feedback](layout/dw_feedback.png)
-
-![dw_ota](layout/dw_ota.png)
 
 ## Operation
 
