@@ -62,6 +62,28 @@ proc layout::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# a cut with its landing pad on each metal; TopVia1 (via5) lands on TopMetal1
+proc layout::via {cut x y} {
+    lassign [dict get {
+        m2contact {metal1 metal2 0.1 0.2 0.2}
+        m3contact {metal2 metal3 0.1 0.2 0.2}
+        via3 {metal3 metal4 0.1 0.2 0.2}
+        via4 {metal4 metal5 0.1 0.2 0.2}
+        via5 {metal5 metal6 0.31 0.31 0.82}
+    } $cut] lower upper half lower_half upper_half
+    foreach {layer size} [list $lower $lower_half $upper $upper_half $cut $half] {
+        rect $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    }
+}
+
+# cuts from metal$low up to metal$high at one point
+proc layout::stack {x y low high} {
+    set cuts {m2contact m3contact via3 via4 via5}
+    for {set level $low} {$level < $high} {incr level} {
+        via [lindex $cuts $level-1] $x $y
+    }
+}
+
 proc layout::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer

@@ -10,28 +10,17 @@ proc square {layer x y half} {
     layout::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# cuts from metal$low up to metal$high, landed on 0.4 um pads
-proc stack {x y low high} {
-    set cuts {m2contact m3contact via3 via4}
-    for {set level $low} {$level <= $high} {incr level} {
-        square metal$level $x $y 0.2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        square [lindex $cuts $level-1] $x $y 0.1
-    }
-}
-
 # TopVia1 from a TopMetal1 strap down to metal$low
 proc topvia {x y low} {
     square metal5 $x $y 0.31
     square via5 $x $y 0.31
-    stack $x $y $low 5
+    layout::stack $x $y $low 5
 }
 
 # a pair of stacks at the same height on both sides of the axis
 proc stacks {x y low high} {
-    stack $x $y $low $high
-    stack [expr {-$x}] $y $low $high
+    layout::stack $x $y $low $high
+    layout::stack [expr {-$x}] $y $low $high
 }
 
 if {[catch {
@@ -122,7 +111,7 @@ if {[catch {
         topvia $x 9.19 1
     }
     layout::rect metal5 12.69 8.88 13.31 10.1
-    stack 13.0 9.19 1 5
+    layout::stack 13.0 9.19 1 5
     layout::rect metal5 21.0 12.1 21.5 23.3
 
     # bias mirror source
@@ -132,7 +121,7 @@ if {[catch {
     layout::rect metal1 -0.54 -0.4 0.54 0.2
     layout::rect metal1 -0.28 0.2 0.28 3.6
     layout::rect metal1 -0.54 3.175 0.54 3.6
-    stack 0 1.78 1 2
+    layout::stack 0 1.78 1 2
     pair metal1 10.0 -0.4 10.4 1.35
     pair metal1 3.86 1.0 4.12 3.6
     stacks 10.2 1.2 1 2
@@ -154,13 +143,13 @@ if {[catch {
     layout::rect metal2 -3.5 8.0 3.5 8.3
     layout::rect metal2 -3.5 8.0 -3.1 9.39
     layout::rect metal5 -3.61 8.88 -2.99 10.1
-    stack -3.3 9.19 1 5
+    layout::stack -3.3 9.19 1 5
     layout::rect metal6 2.48 8.56 4.12 11.2
     topvia 3.3 9.19 1
 
     # gate resistors: GS and GR from the plates, VG along the top
     layout::rect metal5 -3.61 25.3 -2.99 26.52
-    stack -3.3 26.21 1 5
+    layout::stack -3.3 26.21 1 5
     layout::rect metal6 2.48 24.2 4.12 26.84
     topvia 3.3 26.21 1
     pair metal1 0.29 26.06 3.5 26.36
@@ -171,7 +160,7 @@ if {[catch {
     }
     pair metal1 7.01 38.1 7.27 39.1
     layout::rect metal1 -7.27 38.8 23.06 39.1
-    stack 22.86 38.95 1 3
+    layout::stack 22.86 38.95 1 3
 
     # RF input
     layout::rect metal6 -15.0 24.2 -13.36 26.84
@@ -180,9 +169,9 @@ if {[catch {
 
     # bias mirror drain NF up to the pMOS pair
     layout::rect metal1 15.6 -0.525 16.0 1.7
-    stack 15.8 1.5 1 3
+    layout::stack 15.8 1.5 1 3
     layout::rect metal3 15.65 1.5 15.95 27.0
-    stack 15.8 27.0 2 3
+    layout::stack 15.8 27.0 2 3
     layout::rect metal2 15.8 26.85 26.91 27.15
     layout::rect metal2 26.71 25.635 27.5 26.1
     layout::rect metal2 28.8 28.3 29.2 30.4
@@ -209,10 +198,10 @@ if {[catch {
     layout::rect metal6 22.04 22.3 23.68 24.84
     topvia 22.86 24.21 3
     layout::rect metal3 22.71 24.21 23.01 38.95
-    stack 22.31 30.825 2 3
+    layout::stack 22.31 30.825 2 3
     layout::rect metal3 22.11 30.625 23.01 31.025
     layout::rect metal2 22.66 31.57 26.91 31.87
-    stack 22.86 31.72 2 3
+    layout::stack 22.86 31.72 2 3
 
     # pins
     layout::pin VSS metal1 -21.2 -1.55 -20.6 -1.15

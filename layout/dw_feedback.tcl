@@ -28,8 +28,8 @@ proc feedback::twin {layer x0 y0 x1 y1} {
 proc feedback::twin_via {cut x y} {
     variable cx
     variable cy
-    via $cut $x $y
-    via $cut [expr {2*$cx - $x}] [expr {2*$cy - $y}]
+    layout::via $cut [um $x] [um $y]
+    layout::via $cut [um [expr {2*$cx - $x}]] [um [expr {2*$cy - $y}]]
 }
 
 # a rectangle and its mirror image about y = cy, for the device rows
@@ -41,22 +41,8 @@ proc feedback::mirror {layer x0 y0 x1 y1} {
 
 proc feedback::mirror_via {cut x y} {
     variable cy
-    via $cut $x $y
-    via $cut $x [expr {2*$cy - $y}]
-}
-
-# a via with a pad of each metal
-proc feedback::via {cut x y} {
-    lassign [dict get {
-        m2contact {metal1 metal2 0.1 0.2 0.2}
-        m3contact {metal2 metal3 0.1 0.2 0.2}
-        via3 {metal3 metal4 0.1 0.2 0.2}
-        via4 {metal4 metal5 0.1 0.2 0.2}
-        via5 {metal5 metal6 0.31 0.31 0.82}
-    } $cut] lower upper half lower_half upper_half
-    rect $lower [expr {$x - $lower_half}] [expr {$y - $lower_half}] [expr {$x + $lower_half}] [expr {$y + $lower_half}]
-    rect $upper [expr {$x - $upper_half}] [expr {$y - $upper_half}] [expr {$x + $upper_half}] [expr {$y + $upper_half}]
-    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    layout::via $cut [um $x] [um $y]
+    layout::via $cut [um $x] [um [expr {2*$cy - $y}]]
 }
 
 # Metal1 at a contact that carries a via is too small for M1.d, and the gate
@@ -174,16 +160,16 @@ if {[catch {
         set y [expr {$row*$pitch}]
         if {$row == -1} {
             feedback::rect metal6 [expr {$x - 0.92}] [expr {$y - 4.9}] [expr {$x + 0.92}] [expr {$y - 2.2}]
-            feedback::via via5 $x [expr {$y - 4.19}]
+            layout::via via5 [feedback::um $x] [feedback::um [expr {$y - 4.19}]]
         } elseif {$row == 4} {
             feedback::rect metal6 [expr {$x - 0.92}] [expr {$y + 2.2}] [expr {$x + 0.92}] [expr {$y + 4.9}]
-            feedback::via via5 $x [expr {$y + 4.19}]
+            layout::via via5 [feedback::um $x] [feedback::um [expr {$y + 4.19}]]
         } elseif {$column == -1} {
             feedback::rect metal6 [expr {$x - 4.9}] [expr {$y - 0.82}] $x [expr {$y + 0.82}]
-            feedback::via via5 [expr {$x - 4.19}] $y
+            layout::via via5 [feedback::um [expr {$x - 4.19}]] [feedback::um $y]
         } else {
             feedback::rect metal6 $x [expr {$y - 0.82}] [expr {$x + 4.9}] [expr {$y + 0.82}]
-            feedback::via via5 [expr {$x + 4.19}] $y
+            layout::via via5 [feedback::um [expr {$x + 4.19}]] [feedback::um $y]
         }
     }
 
@@ -215,10 +201,10 @@ if {[catch {
     # charge that the edge puts on AMP, mostly through XSN's gate over its
     # own well.
     foreach {x bus row} {34.0 -13.49 -20.0 34.8 37.49 44.0} {
-        feedback::via via3 $x $bus
+        layout::via via3 $x $bus
         feedback::rect metal3 [expr {$x - 0.2}] [expr {min($bus, $row) - 0.2}] [expr {$x + 0.2}] [expr {max($bus, $row) + 0.2}]
-        feedback::via m3contact $x $row
-        feedback::via m2contact $x $row
+        layout::via m3contact $x $row
+        layout::via m2contact $x $row
     }
     feedback::rect metal4 28.2 37.18 35.0 37.8
 
@@ -244,31 +230,31 @@ if {[catch {
     feedback::rect hvnsubstratencontact 22.52 -20.23 22.68 -19.77
     feedback::rect metal1 22.4 -20.475 23.5 -19.525
     feedback::rect metal1 22.4 -21.9 22.8 -19.525
-    feedback::via m2contact 22.6 -21.7
+    layout::via m2contact 22.6 -21.7
     feedback::rect metal2 22.4 -21.9 [expr {$sx + 2.7}] -21.5
     feedback::rect metal2 [expr {$sx + 2.3}] -21.9 [expr {$sx + 2.7}] -20.0
 
     # AMP from XCFN's bottom plate, down the side away from INN
-    feedback::via via4 42.5 -2.8
+    layout::via via4 42.5 -2.8
     feedback::rect metal4 42.3 -19.7 42.7 -2.8
-    feedback::via via3 42.5 -19.5
+    layout::via via3 42.5 -19.5
     feedback::rect metal3 42.3 -19.7 [expr {$sx + 2.7}] -19.3
 
     # P side: XRP on VREF at the left, on INP at the right
     feedback::pad 20.01 44.0 -1
     feedback::rect metal2 19.81 43.4 20.21 44.145
-    feedback::via m3contact 20.01 43.6
+    layout::via m3contact 20.01 43.6
     feedback::rect metal3 19.81 35.6 20.21 43.8
 
     # VREF into the frame
     feedback::rect metal3 [expr {$sx + 2.3}] 35.6 [expr {$sx + 2.7}] 43.7
     foreach x [list 2.3 20.01 [expr {$sx + 2.5}]] {
-        feedback::via via4 $x 35.6
-        feedback::via via3 $x 36.2
+        layout::via via4 $x 35.6
+        layout::via via3 $x 36.2
         feedback::rect metal4 [expr {$x - 0.2}] 35.4 [expr {$x + 0.2}] 36.4
     }
     feedback::rect metal3 2.1 35.6 2.5 43.7
-    feedback::via m3contact 2.3 43.5
+    layout::via m3contact 2.3 43.5
 
     # DETx down to Metal3
     feedback::mirror_via via5 14.0 -16.85
@@ -288,13 +274,13 @@ if {[catch {
     feedback::rect metal1 54.85 -22.5 55.15 46.5
 
     # INN pin, left of XRN's well
-    feedback::via via3 20.5 -13.49
+    layout::via via3 20.5 -13.49
     feedback::rect metal3 20.3 -21.2 20.7 -13.29
-    feedback::via m3contact 20.5 -21.2
+    layout::via m3contact 20.5 -21.2
 
     # ports
     feedback::rect metal2 2.1 43.3 2.5 46.5
-    feedback::via m2contact 30.5 44.275
+    layout::via m2contact 30.5 44.275
     feedback::rect metal2 30.35 44.075 30.65 46.5
     feedback::rect metal2 20.35 -22.5 20.65 -21.0
     feedback::mirror metal2 15.0 -22.5 15.4 -21.5

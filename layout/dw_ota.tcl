@@ -1,34 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# cut layers and the metals they join
-set cuts {
-    via1 {m2contact metal1 metal2} via2 {m3contact metal2 metal3}
-    via3 {via3 metal3 metal4} via4 {via4 metal4 metal5}
-}
-
-# one cut with a 0.4 um landing on both metals
-proc via {cut x y} {
-    lassign [dict get $::cuts $cut] layer lower upper
-    foreach metal [list $lower $upper] {
-        layout::rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    layout::rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# cuts from metal$from up to metal$to
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y
-    }
-}
-
-# TopVia1 landing for a MIM top plate
-proc topvia {x y} {
-    layout::rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    layout::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    layout::rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-}
-
 # vertical wire, 0.3 um wide
 proc column {layer x y0 y1} {
     layout::rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
@@ -95,7 +66,7 @@ if {[catch {
         column metal3 $col($j) [expr {$pair_y - 1.3}] [expr {$tail_bus + 0.6}]
     }
     foreach {k left right} {0 0 1 9 9 10} {
-        via via2 $finger($k) [expr {$pad_top + 0.145}]
+        layout::via m3contact $finger($k) [expr {$pad_top + 0.145}]
         layout::rect metal3 [expr {$col($left) - 0.15}] $pad_top [expr {$col($right) + 0.15}] [expr {$pad_top + 0.29}]
     }
     foreach {inner outer} [list $col(0) [expr {$pair_x - 12.49}] $col(10) [expr {$pair_x + 12.49}]] {
@@ -120,11 +91,11 @@ if {[catch {
     set d1_join [expr {$pair_y - 5.0}]
     foreach j $d1_cols {
         column metal3 $col($j) $d1_join [expr {$pair_y + 1.3}]
-        via via2 $col($j) [expr {$d1_join + 0.2}]
+        layout::via m3contact $col($j) [expr {$d1_join + 0.2}]
     }
     foreach j $x_cols {
         column metal3 $col($j) $x_join [expr {$pair_y + 1.3}]
-        via via2 $col($j) [expr {$x_join + 0.2}]
+        layout::via m3contact $col($j) [expr {$x_join + 0.2}]
     }
     layout::rect metal2 [expr {$col(2) - 0.15}] $d1_join [expr {$col(8) + 0.15}] [expr {$d1_join + 0.4}]
 
@@ -139,7 +110,7 @@ if {[catch {
     layout::rect metal1 [expr {$load_x - 8.34}] [expr {$row(1) - 0.67}] [expr {$load_x - 7.9}] [expr {$row(1) - 0.3}]
     layout::rect metal1 [expr {$load_x - 8.34}] [expr {$row(4) + 0.3}] [expr {$load_x - 7.9}] [expr {$row(4) + 0.67}]
     layout::rect metal1 [expr {$load_x - 0.3}] [expr {$row(1) - 0.67}] [expr {$load_x + 0.3}] [expr {$row(4) + 0.67}]
-    via via1 $load_x $row(4)
+    layout::via m2contact $load_x $row(4)
     column metal2 $load_x $row(4) [expr {$d1_join + 0.4}]
 
     # load drains
@@ -150,7 +121,7 @@ if {[catch {
         layout::rect m3contact [expr {$drain_x - 0.1}] [expr {$row($r) - 0.2}] [expr {$drain_x + 0.1}] [expr {$row($r) + 0.2}]
     }
     column metal3 $drain_x [expr {$row(2) - 0.3}] [expr {$x_join + 0.4}]
-    via via2 $drain_x [expr {$x_join + 0.2}]
+    layout::via m3contact $drain_x [expr {$x_join + 0.2}]
 
     # load dummies and sources
     foreach r {0 5} {
@@ -159,7 +130,7 @@ if {[catch {
     layout::rect metal1 [expr {$load_x - 4}] [expr {$load_y - 5.1}] [expr {$load_x + 4}] [expr {$row(0) - 0.6}]
     layout::rect metal1 [expr {$load_x - 4}] [expr {$row(5) + 0.6}] [expr {$load_x + 4}] [expr {$load_y + 5.1}]
     column metal2 $source_x -1.9 [expr {$row(5) + 0.34}]
-    via via1 $source_x -1.7
+    layout::via m2contact $source_x -1.7
     layout::rect metal1 [expr {$load_x - 1}] -1.3 [expr {$load_x + 1}] [expr {$load_y - 5.1}]
 
     # tail drains, sources, well and gate
@@ -180,8 +151,8 @@ if {[catch {
 
     # TAIL to XCT
     column metal3 28.81 $tail_bus 25.2
-    stack 28.81 25.0 3 5
-    topvia 28.81 25.0
+    layout::stack 28.81 25.0 3 5
+    layout::via via5 28.81 25.0
     layout::rect metal6 27.99 24.18 31.5 25.82
 
     # substrate ties beside XRZ
@@ -194,7 +165,7 @@ if {[catch {
 
     # XCT to VSS through the XM6 ring and the XRZ ties
     layout::rect metal5 31.6 21.0 32.4 [expr {$ct_y - 6.2}]
-    stack 32.0 21.3 1 5
+    layout::stack 32.0 21.3 1 5
     layout::rect metal1 31.86 [expr {$m6_y + 0.9}] 32.14 21.5
     layout::rect metal1 32.0 [expr {$rz_y + 8.0}] 32.3 [expr {$m6_y - 0.9}]
 
@@ -202,7 +173,7 @@ if {[catch {
     layout::rect metal2 [expr {$drain_x - 0.15}] $x_join 30.6 [expr {$x_join + 0.4}]
     set r1_0 [expr {$rz_x - 3.43}]
     layout::rect metal1 [expr {$r1_0 - 0.23}] [expr {$x_join + 0.05}] [expr {$r1_0 + 0.23}] [expr {$rz_y + 7.4}]
-    via via1 $r1_0 [expr {$x_join + 0.2}]
+    layout::via m2contact $r1_0 [expr {$x_join + 0.2}]
     layout::rect metal2 30.2 $x_join 30.6 [expr {$m6_y - 0.45}]
 
     # XRZ segments in series
@@ -219,11 +190,11 @@ if {[catch {
     # Z to XCC
     set r1_7 [expr {$rz_x + 3.43}]
     layout::rect metal1 [expr {$r1_7 - 0.23}] [expr {$rz_y + 7.24}] [expr {$r1_7 + 0.23}] [expr {$rz_y + 7.65}]
-    via via1 $r1_7 [expr {$rz_y + 7.45}]
+    layout::via m2contact $r1_7 [expr {$rz_y + 7.45}]
     layout::rect metal2 [expr {$r1_7 - 0.15}] [expr {$rz_y + 7.3}] [expr {$r1_7 + 0.15}] 16.6
     layout::rect metal2 [expr {$r1_7 - 0.15}] 16.2 40.2 16.6
-    stack 40.0 16.4 2 5
-    topvia 40.0 16.4
+    layout::stack 40.0 16.4 2 5
+    layout::via via5 40.0 16.4
     layout::rect metal6 39.18 14.0 40.82 17.22
 
     # XM6 source and drain
@@ -232,17 +203,17 @@ if {[catch {
     layout::rect metal1 [expr {$m6_x + 1.04}] [expr {$m6_y - 0.2}] [expr {$m6_x + 1.78}] [expr {$m6_y + 0.2}]
     layout::rect m3contact [expr {$m6_x - 1.29}] [expr {$m6_y - 0.1}] [expr {$m6_x - 1.09}] [expr {$m6_y + 0.1}]
     column metal3 [expr {$m6_x - 1.19}] [expr {$m6_y - 0.2}] 20.6
-    via via3 [expr {$m6_x - 1.19}] 20.3
+    layout::via via3 [expr {$m6_x - 1.19}] 20.3
 
     # AMP on metal4
     layout::rect metal4 [expr {$m6_x - 1.4}] 20.0 59.0 20.6
     layout::rect metal5 50.0 [expr {$cc_y + 7.4}] 51.0 20.6
-    via via4 50.5 20.3
+    layout::via via4 50.5 20.3
     set m7_drain [expr {$m7_x - 2.19}]
     layout::rect m3contact [expr {$m7_drain - 0.1}] [expr {$m7_y - 0.1}] [expr {$m7_drain + 0.1}] [expr {$m7_y + 0.1}]
     column metal3 $m7_drain 20.0 [expr {$m7_y + 0.2}]
-    via via3 $m7_drain 20.3
-    stack 58.6 20.3 2 4
+    layout::via via3 $m7_drain 20.3
+    layout::stack 58.6 20.3 2 4
     layout::pin AMP metal2 58.4 20.1 59.6 20.5
 
     # XM7 and XMPB sources and wells
@@ -250,7 +221,7 @@ if {[catch {
     layout::rect metal1 [expr {$mpb_x + 2.04}] [expr {$mpb_y - 0.125}] [expr {$mpb_x + 2.78}] [expr {$mpb_y + 0.125}]
     layout::rect metal1 [expr {$m7_x + 2.62}] [expr {$mpb_y - 0.3}] [expr {$mpb_x - 2.62}] [expr {$mpb_y + 0.3}]
     layout::rect metal1 [expr {$m7_x + 2.4}] [expr {$m7_y + 1.5}] [expr {$m7_x + 2.8}] 34.0
-    via via1 [expr {$m7_x + 2.6}] 33.8
+    layout::via m2contact [expr {$m7_x + 2.6}] 33.8
     layout::rect nwell [expr {$m7_x + 3.4}] [expr {$mpb_y - 1.5}] [expr {$mpb_x - 3.4}] [expr {$mpb_y + 1.5}]
 
     # BPO
@@ -259,21 +230,21 @@ if {[catch {
     layout::rect metal1 [expr {$mpb_x - 2.34}] [expr {$mpb_y - 0.16}] [expr {$mpb_x - 2.04}] [expr {$mpb_y + 0.16}]
     layout::rect metal2 [expr {$mpb_x + 2.09}] [expr {$mpb_y - 0.17}] [expr {$mpb_x + 2.59}] [expr {$mpb_y + 0.17}]
     layout::rect metal2 [expr {$mpb_x - 2.29}] [expr {$mpb_y - 0.545}] [expr {$mpb_x - 2.09}] [expr {$mpb_y + 0.17}]
-    via via2 [expr {$m7_x + 1.0}] [expr {$m7_y + 1.22}]
+    layout::via m3contact [expr {$m7_x + 1.0}] [expr {$m7_y + 1.22}]
     layout::rect metal3 [expr {$m7_x + 0.8}] [expr {$m7_y + 1.07}] [expr {$bpo_x + 0.15}] [expr {$m7_y + 1.37}]
-    via via2 $bpo_x [expr {$mpb_y + 0.42}]
+    layout::via m3contact $bpo_x [expr {$mpb_y + 0.42}]
     column metal3 $bpo_x [expr {$mnb_y - 0.15}] 26.4
     layout::rect metal5 51.6 25.9 52.4 [expr {$cb_y - 4.4}]
-    stack 52.0 26.2 3 5
+    layout::stack 52.0 26.2 3 5
     layout::rect metal3 51.8 26.0 [expr {$bpo_x + 0.15}] 26.4
     set mnb_drain [expr {$mnb_x - 2.19}]
     layout::rect m3contact [expr {$mnb_drain - 0.1}] [expr {$mnb_y - 0.1}] [expr {$mnb_drain + 0.1}] [expr {$mnb_y + 0.1}]
     layout::rect metal3 [expr {$bpo_x - 0.15}] [expr {$mnb_y - 0.15}] [expr {$mnb_drain + 0.15}] [expr {$mnb_y + 0.15}]
 
     # XCB to VBAT
-    topvia 53.31 $cb_y
+    layout::via via5 53.31 $cb_y
     layout::rect metal6 51.0 [expr {$cb_y - 0.82}] 53.31 [expr {$cb_y + 0.82}]
-    stack 53.31 $cb_y 2 5
+    layout::stack 53.31 $cb_y 2 5
     column metal2 53.31 $cb_y 33.6
 
     # XMNB source and gate
