@@ -5,7 +5,11 @@
 # file defines the procedures only; running it extracts the device tables
 # with ngspice into build/ota_sizing and prints the optimum.
 
+package require math::complexnumbers
+package require math::linearalgebra
+
 namespace eval ota_sizing {
+    namespace path ::math::complexnumbers
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # kit figures of ihp-sg13g2
@@ -101,22 +105,22 @@ proc ota_sizing::linear_settling {omega_0 tau_p tau_n tau_z {error 0.01}} {
     for {set i 0} {$i < 3} {incr i} {
         for {set j 0} {$j < $i} {incr j} {
             set pi [lindex $poles $i]
-            if {[cabs [csub $pi [lindex $poles $j]]] < 1e-6 * [cabs $pi]} {
+            if {[mod [- $pi [lindex $poles $j]]] < 1e-6 * [mod $pi]} {
                 lset poles $i 0 [expr {[lindex $pi 0] * (1.0 + 1e-4)}]
             }
         }
     }
     set residues {}
     foreach pole $poles {
-        set denominator [cmul [list [expr {$tau_p * $tau_z}] 0.0] $pole]
+        set denominator [* [list [expr {$tau_p * $tau_z}] 0.0] $pole]
         foreach other $poles {
             if {$other ne $pole} {
-                set denominator [cmul $denominator [csub $pole $other]]
+                set denominator [* $denominator [- $pole $other]]
             }
         }
         set numerator [list [expr {$omega_0 * (1.0 + [lindex $pole 0] * $tau_z)}] \
             [expr {$omega_0 * [lindex $pole 1] * $tau_z}]]
-        lappend residues [cdiv $numerator $denominator]
+        lappend residues [/ $numerator $denominator]
     }
 
     set slowest [expr {min(-[lindex $poles 0 0], -[lindex $poles 1 0], -[lindex $poles 2 0])}]
@@ -397,72 +401,25 @@ proc ota_sizing::load_tables {folder} {
     return $tables
 }
 
-# complex arithmetic on {re im} pairs
-
-proc ota_sizing::cadd {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc ota_sizing::csub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc ota_sizing::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ota_sizing::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc ota_sizing::cabs {a} {
-    lassign $a ar ai
-    return [expr {hypot($ar, $ai)}]
-}
-
-# solves a complex linear system by Gaussian elimination with pivoting
+# The complex system goes to tcllib's real solver as a system of twice
+# the order, each unknown as its real and imaginary parts side by side.
 proc ota_sizing::csolve {matrix vector} {
-    set n [llength $vector]
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {[cabs [lindex $matrix $i $k]] > [cabs [lindex $matrix $pivot $k]]} {
-                set pivot $i
-            }
+    set rows {}
+    set right {}
+    foreach row $matrix value $vector {
+        set upper {}
+        set lower {}
+        foreach element $row {
+            lassign $element re im
+            lappend upper $re [expr {-$im}]
+            lappend lower $im $re
         }
-        if {$pivot != $k} {
-            set row [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $row
-            set value [lindex $vector $k]
-            lset vector $k [lindex $vector $pivot]
-            lset vector $pivot $value
-        }
-        set diagonal [lindex $matrix $k $k]
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [cdiv [lindex $matrix $i $k] $diagonal]
-            for {set j $k} {$j < $n} {incr j} {
-                lset matrix $i $j [csub [lindex $matrix $i $j] [cmul $factor [lindex $matrix $k $j]]]
-            }
-            lset vector $i [csub [lindex $vector $i] [cmul $factor [lindex $vector $k]]]
-        }
+        lappend rows $upper $lower
+        lappend right {*}$value
     }
-    set result [lrepeat $n {0.0 0.0}]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $vector $i]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [csub $sum [cmul [lindex $matrix $i $j] [lindex $result $j]]]
-        }
-        lset result $i [cdiv $sum [lindex $matrix $i $i]]
+    set result {}
+    foreach {re im} [math::linearalgebra::solvePGauss $rows $right] {
+        lappend result [list $re $im]
     }
     return $result
 }
@@ -474,29 +431,29 @@ proc ota_sizing::loop_gain {p omega} {
     foreach name {gm1 g1 c1 rz cc gm2 g2 co cf cp cin cdet gdet mirror_pole} {
         set $name [dict get $p $name]
     }
-    set ratio [cdiv [list 1.0 0.0] [cadd {1.0 0.0} [list 0.0 [expr {$omega / $mirror_pole}]]]]
-    set drive [cmul [list [expr {$gm1 / 2.0}] 0.0] [cadd {1.0 0.0} $ratio]]
+    set ratio [/ [list 1.0 0.0] [+ {1.0 0.0} [list 0.0 [expr {$omega / $mirror_pole}]]]]
+    set drive [* [list [expr {$gm1 / 2.0}] 0.0] [+ {1.0 0.0} $ratio]]
     set zero {0.0 0.0}
     set gz [list [expr {1.0 / $rz}] 0.0]
-    set yc1 [cadd [list $g1 0.0] [cmul $s [list $c1 0.0]]]
-    set ycc [cmul $s [list $cc 0.0]]
-    set ycf [cmul $s [list $cf 0.0]]
-    set ycin [cmul $s [list $cin 0.0]]
-    set ycp [cmul $s [list $cp 0.0]]
-    set yco [cadd [list $g2 0.0] [cmul $s [list $co 0.0]]]
-    set ydet [cadd [list $gdet 0.0] [cmul $s [list $cdet 0.0]]]
+    set yc1 [+ [list $g1 0.0] [* $s [list $c1 0.0]]]
+    set ycc [* $s [list $cc 0.0]]
+    set ycf [* $s [list $cf 0.0]]
+    set ycin [* $s [list $cin 0.0]]
+    set ycp [* $s [list $cp 0.0]]
+    set yco [+ [list $g2 0.0] [* $s [list $co 0.0]]]
+    set ydet [+ [list $gdet 0.0] [* $s [list $cdet 0.0]]]
     set minus {-1.0 -0.0}
 
     # nodes: first-stage output, zero resistor, output, inverting input, detector
     set matrix [list \
-        [list [cadd $yc1 $gz] [cmul $minus $gz] $zero $zero $zero] \
-        [list [cmul $minus $gz] [cadd $gz $ycc] [cmul $minus $ycc] $zero $zero] \
-        [list [list $gm2 0.0] [cmul $minus $ycc] [cadd [cadd $yco $ycc] $ycf] [cmul $minus $ycf] $zero] \
-        [list $zero $zero [cmul $minus $ycf] [cadd [cadd $ycf $ycp] $ycin] [cmul $minus $ycin]] \
-        [list $zero $zero $zero [cmul $minus $ycin] [cadd $ycin $ydet]]]
+        [list [+ $yc1 $gz] [* $minus $gz] $zero $zero $zero] \
+        [list [* $minus $gz] [+ $gz $ycc] [* $minus $ycc] $zero $zero] \
+        [list [list $gm2 0.0] [* $minus $ycc] [+ [+ $yco $ycc] $ycf] [* $minus $ycf] $zero] \
+        [list $zero $zero [* $minus $ycf] [+ [+ $ycf $ycp] $ycin] [* $minus $ycin]] \
+        [list $zero $zero $zero [* $minus $ycin] [+ $ycin $ydet]]]
     set vector [list $drive $zero $zero $zero $zero]
     set voltages [csolve $matrix $vector]
-    return [cmul $minus [lindex $voltages 3]]
+    return [* $minus [lindex $voltages 3]]
 }
 
 proc ota_sizing::unwrap {angle reference} {
@@ -520,7 +477,7 @@ proc ota_sizing::phase_margin {p} {
         set value [loop_gain $p [expr {exp($x)}]]
         set angle [expr {atan2([lindex $value 1], [lindex $value 0]) * $degrees}]
         set phase [expr {$phase eq "" ? $angle : [unwrap $angle $phase]}]
-        if {[cabs $value] >= 1.0} {
+        if {[mod $value] >= 1.0} {
             set crossing [list $x $phase]
         }
     }
@@ -533,7 +490,7 @@ proc ota_sizing::phase_margin {p} {
         set x [expr {0.5 * ($low + $high)}]
         set value [loop_gain $p [expr {exp($x)}]]
         set angle [unwrap [expr {atan2([lindex $value 1], [lindex $value 0]) * $degrees}] $phase]
-        if {[cabs $value] >= 1.0} {
+        if {[mod $value] >= 1.0} {
             set low $x
             set phase $angle
         } else {
