@@ -25,6 +25,7 @@ append text [bench::correlator 0xB5]
 append text ".options reltol=1e-3\n"
 append text ".control\n"
 append text "save v(rfin) v(xa.detp) v(xa.detn) v(xa.amp) strobe_out b0 wake_out\n"
+append text "save v(xa.vth) v(rx_n)\n"
 append text "tran 5n [expr {$start + 2.5 * $bit}]\n"
 append text "meas tran rfin_peak max v(rfin) from=[expr {$start + 5e-6}] to=[expr {$start + $bit}]\n"
 append text "let det = v(xa.detp) - v(xa.detn)\n"
@@ -33,6 +34,7 @@ append text "meas tran det_peak max det from=$start to=[expr {$start + $bit}]\n"
 append text "meas tran amp_rest avg v(xa.amp) from=[expr {$start - 4e-6}] to=$start\n"
 append text "meas tran amp_peak max v(xa.amp) from=$start to=[expr {$start + $bit}]\n"
 append text "wrdata [file join $folder strobe.data] v(strobe_out) v(b0)\n"
+append text "wrdata [file join $folder chain.data] v(rfin) det v(xa.amp) v(xa.vth) v(rx_n)\n"
 append text ".endc\n.end\n"
 bench::spit $deck $text
 

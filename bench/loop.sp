@@ -80,5 +80,6 @@ meas ac phase_deg find gain_deg at=unity
 let phase_margin_deg = 180 + phase_deg
 let unity_gain_khz = unity / 1000
 print phase_margin_deg unity_gain_khz
+wrdata $SIGNOFF_DIR/loop.data gain_mag gain_deg
 .endc
 .end

@@ -50,5 +50,6 @@ let settling_us = 1e6 * max(exit_up - 40u, exit_down - 60u)
 let amp_offset_mv = 1e3 * abs(rest)
 let amp_step_mv = 1e3 * (high - rest)
 print settling_us amp_offset_mv amp_step_mv
+wrdata settle.data out
 .endc
 .end

@@ -31,6 +31,7 @@ xgate 0 vth 0 0 sg13_hv_nmos w=4u l=1u
 save v(vth) v(vref)
 let stop = 32 * slot
 tran 0.1u $&stop
+wrdata threshold.data v(vth) v(vref)
 let trip = vector(32)
 let drift = vector(32)
 let vref_low = 10

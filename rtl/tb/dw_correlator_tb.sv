@@ -6,12 +6,15 @@ module dw_correlator_tb;
   localparam time BIT_PERIOD   = 10us;
   localparam time TAIL         = 850ns;
   localparam time GAP          = 40us;
+  localparam real WEAK_DBM     = -45.0;
+  localparam real STRONG_DBM   = -20.0;
   localparam logic [7:0] WAKE_CODE  = 8'hB5;
   localparam logic [7:0] OTHER_CODE = 8'hC9;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       rx_n = 1'b1;
+  logic       carrier = 1'b0;
+  logic       rx_n;
   logic [7:0] code = WAKE_CODE;
   logic       wake;
   logic       bit_strobe;
@@ -23,6 +26,26 @@ module dw_correlator_tb;
   int long_strobes = 0;
   int gated_edges = 0;
   logic strobe_before = 1'b0;
+  real  rf_dbm = WEAK_DBM;
+  time  tail = 0ns;
+  logic direct = 1'b0;
+
+  // receive chain
+`ifdef CHAIN_MODEL
+  // Sample-exact patterns bypass the model, which would round their edges.
+  logic chain_rx_n;
+
+  dw_chain chain (
+    .rf_dbm  (rf_dbm),
+    .carrier (carrier && !direct),
+    .ripple  (0.0),
+    .rx_n    (chain_rx_n)
+  );
+
+  assign rx_n = direct ? !carrier : chain_rx_n;
+`else
+  assign rx_n = !carrier;
+`endif
 
   dw_correlator dut (
     .clk        (clk),
@@ -68,23 +91,23 @@ module dw_correlator_tb;
 
   // Reset is released on a falling edge, so that a pattern driven from
   // there is sampled from the first rising edge on.
-  task automatic reset_dut(input logic level);
+  task automatic reset_dut(input logic carrier_on);
     @(negedge clk);
-    rst_n = 1'b0;
-    rx_n  = level;
+    rst_n   = 1'b0;
+    carrier = carrier_on;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
   endtask
 
   task automatic idle(input int samples);
-    rx_n = 1'b1;
+    carrier = 1'b0;
     repeat (samples) @(negedge clk);
   endtask
 
   // one sample a clock, 1 is carrier, first sample in the top bit
   task automatic drive_samples(input logic [63:0] pattern, input int count);
     for (int i = count - 1; i >= 0; i--) begin
-      rx_n = !pattern[i];
+      carrier = pattern[i];
       @(negedge clk);
     end
   endtask
@@ -95,23 +118,34 @@ module dw_correlator_tb;
   endtask
 
   // asynchronous OOK, every carrier burst stretched by tail
-  task automatic send(input logic [7:0] value, input time tail);
+  task automatic send(input logic [7:0] value);
     for (int i = 7; i >= 0; i--) begin
       if (value[i]) begin
-        rx_n = 1'b0;
+        carrier = 1'b1;
         #(BIT_PERIOD);
       end else if (i < 7 && value[i + 1] && tail > 0) begin
         #(tail);
-        rx_n = 1'b1;
+        carrier = 1'b0;
         #(BIT_PERIOD - tail);
       end else begin
-        rx_n = 1'b1;
+        carrier = 1'b0;
         #(BIT_PERIOD);
       end
     end
     if (value[0] && tail > 0)
       #(tail);
-    rx_n = 1'b1;
+    carrier = 1'b0;
+  endtask
+
+  // The second variant stretches every burst, by TAIL where rx_n is driven
+  // directly and by the chain's own slower release of a strong carrier
+  // through the model.
+  task automatic select_variant(input int variant);
+`ifdef CHAIN_MODEL
+    rf_dbm = variant ? STRONG_DBM : WEAK_DBM;
+`else
+    tail = variant ? TAIL : 0ns;
+`endif
   endtask
 
   task automatic start_at(input time phase);
@@ -120,68 +154,80 @@ module dw_correlator_tb;
   endtask
 
   task automatic armed_start(input time phase);
-    reset_dut(1'b1);
+    reset_dut(1'b0);
     idle(12);
     start_at(phase);
   endtask
 
-  initial begin : tests
+  // wake code, other codes, one-bit flips and tails, as OOK envelopes
+  task automatic envelope_checks(input int variant);
     int strobe_mark;
-    int edge_mark;
-    static time phases[5] = '{0ns, 310ns, 625ns, 940ns, 1200ns};
-    static logic [7:0] codes[4] = '{8'h80, 8'hFF, 8'hC3, 8'hA5};
+    logic [7:0] codes[4];
     logic [7:0] flipped;
 
-    // set code wakes
-    foreach (phases[p])
-      for (int stretched = 0; stretched < 2; stretched++) begin
-        code = WAKE_CODE;
-        armed_start(phases[p]);
-        strobe_mark = strobes;
-        send(WAKE_CODE, stretched ? TAIL : 0ns);
-        idle(8);
-        check(wake, $sformatf("wake, phase %0t tail %0d", phases[p], stretched));
-        check(bits == WAKE_CODE, $sformatf("bits, phase %0t tail %0d", phases[p], stretched));
-        check(strobes - strobe_mark == 8, $sformatf("strobes, phase %0t tail %0d", phases[p], stretched));
-      end
+    codes = '{8'h80, 8'hFF, 8'hC3, 8'hA5};
+    select_variant(variant);
 
+    // set code at every clock phase
+    for (int step = 0; step < 10; step++) begin
+      code = WAKE_CODE;
+      armed_start(step * 125ns);
+      strobe_mark = strobes;
+      send(WAKE_CODE);
+      idle(8);
+      check(wake, $sformatf("wake, phase %0t variant %0d", step * 125ns, variant));
+      check(bits == WAKE_CODE, $sformatf("bits, phase %0t variant %0d", step * 125ns, variant));
+      check(strobes - strobe_mark == 8, $sformatf("strobes, phase %0t variant %0d", step * 125ns, variant));
+    end
+
+    // other codes
     foreach (codes[c]) begin
       code = codes[c];
       armed_start(400ns);
-      send(codes[c], TAIL);
+      send(codes[c]);
       idle(8);
-      check(wake && bits == codes[c], $sformatf("wake on code %h", codes[c]));
+      check(wake && bits == codes[c], $sformatf("wake on code %h, variant %0d", codes[c], variant));
     end
 
     // one-bit flips
     code = WAKE_CODE;
     for (int i = 0; i < 8; i++)
-      for (int stretched = 0; stretched < 2; stretched++) begin
+      for (int phase = 0; phase < 2; phase++) begin
         flipped = WAKE_CODE ^ (8'h01 << i);
-        armed_start(stretched ? 700ns : 150ns);
+        armed_start(phase ? 700ns : 150ns);
         strobe_mark = strobes;
-        send(flipped, stretched ? TAIL : 0ns);
+        send(flipped);
         idle(24);
-        check(!wake, $sformatf("no wake on %h, tail %0d", flipped, stretched));
+        check(!wake, $sformatf("no wake on %h, variant %0d", flipped, variant));
         if (i < 7)
           check(bits == flipped && strobes - strobe_mark == 8,
-                $sformatf("decoded %h, tail %0d", flipped, stretched));
+                $sformatf("decoded %h, variant %0d", flipped, variant));
       end
 
-    // stretched tail of another code, then the set code
+    // the tail of a code ending in 1, then the set code
     for (int step = 0; step < 10; step++) begin
       code = WAKE_CODE;
       armed_start(step * 125ns);
-      send(OTHER_CODE, TAIL);
-      #(GAP - TAIL);
-      send(WAKE_CODE, TAIL);
+      send(OTHER_CODE);
+      #(GAP - tail);
+      send(WAKE_CODE);
       idle(8);
-      check(wake && bits == WAKE_CODE, $sformatf("wake after tail, phase %0t", step * 125ns));
+      check(wake && bits == WAKE_CODE,
+            $sformatf("wake after tail, phase %0t variant %0d", step * 125ns, variant));
     end
+    select_variant(0);
+  endtask
+
+  initial begin : tests
+    int strobe_mark;
+    int edge_mark;
+
+    envelope_checks(0);
 
     // majority boundaries
+    direct = 1'b1;
     code = 8'hAB;
-    reset_dut(1'b1);
+    reset_dut(1'b0);
     idle(10);
     strobe_mark = strobes;
     drive_samples({8'b11111000, 8'b11110000, 8'b10101011, 8'b01010101,
@@ -191,7 +237,7 @@ module dw_correlator_tb;
     check(wake, "wake on majority frame");
 
     code = 8'hAA;
-    reset_dut(1'b1);
+    reset_dut(1'b0);
     idle(10);
     drive_samples({8'b10001111, 8'b11110000, 8'b10101011, 8'b01010101,
                    8'b00011111, 8'b10000111, 8'b11111111, 8'b01100110}, 64);
@@ -199,7 +245,7 @@ module dw_correlator_tb;
     check(bits == 8'hAA && wake, "first bit of 5 with early idle, last bit of 4");
 
     code = 8'hAB;
-    reset_dut(1'b1);
+    reset_dut(1'b0);
     idle(10);
     strobe_mark = strobes;
     drive_samples({8'b11110000}, 8);
@@ -209,11 +255,35 @@ module dw_correlator_tb;
     idle(4);
     check(bits == 8'hAB && wake && strobes - strobe_mark == 8, "frame after abandoned first bit");
 
+    // arming
+    code = WAKE_CODE;
+    reset_dut(1'b1);
+    strobe_mark = strobes;
+    drive_samples({20{1'b1}}, 20);
+    drive_samples({7{1'b0}}, 7);
+    drive_samples({12{1'b1}}, 12);
+    drive_samples({8{1'b0}}, 8);
+    check(strobes == strobe_mark, "carrier at reset and after 7 idle samples starts no frame");
+    drive_code(WAKE_CODE);
+    idle(4);
+    check(wake && strobes - strobe_mark == 8, "frame after 8 idle samples");
+
+    reset_dut(1'b0);
+    strobe_mark = strobes;
+    drive_samples({7{1'b0}}, 7);
+    drive_samples({12{1'b1}}, 12);
+    drive_samples({8{1'b0}}, 8);
+    check(strobes == strobe_mark, "reset value of the synchroniser is not idle");
+    drive_code(WAKE_CODE);
+    idle(4);
+    check(wake && strobes - strobe_mark == 8, "frame after 8 idle samples from reset");
+    direct = 1'b0;
+
     // reset in the middle of a frame
     code = WAKE_CODE;
     armed_start(500ns);
     fork
-      send(WAKE_CODE, TAIL);
+      send(WAKE_CODE);
     join_none
     #35us;
     @(negedge clk);
@@ -228,40 +298,19 @@ module dw_correlator_tb;
     wait fork;
     idle(80);
     check(!wake, "no wake from the rest of an interrupted code");
-    send(WAKE_CODE, TAIL);
+    send(WAKE_CODE);
     idle(8);
     check(wake && bits == WAKE_CODE, "wake after reset in a frame");
 
-    // arming
-    code = WAKE_CODE;
-    reset_dut(1'b0);
-    strobe_mark = strobes;
-    drive_samples({20{1'b1}}, 20);
-    drive_samples({7{1'b0}}, 7);
-    drive_samples({12{1'b1}}, 12);
-    drive_samples({8{1'b0}}, 8);
-    check(strobes == strobe_mark, "carrier at reset and after 7 idle samples starts no frame");
-    drive_code(WAKE_CODE);
-    idle(4);
-    check(wake && strobes - strobe_mark == 8, "frame after 8 idle samples");
-
-    reset_dut(1'b1);
-    strobe_mark = strobes;
-    drive_samples({7{1'b0}}, 7);
-    drive_samples({12{1'b1}}, 12);
-    drive_samples({8{1'b0}}, 8);
-    check(strobes == strobe_mark, "reset value of the synchroniser is not idle");
-    drive_code(WAKE_CODE);
-    idle(4);
-    check(wake && strobes - strobe_mark == 8, "frame after 8 idle samples from reset");
-
-    // clock gated while idle
+    // long idle with the clock gated
     code = WAKE_CODE;
     armed_start(0ns);
     edge_mark = gated_edges;
-    idle(16);
-    check(gated_edges == edge_mark, "gated clock stopped while armed and idle");
-    send(WAKE_CODE, 0ns);
+    strobe_mark = strobes;
+    idle(400);
+    check(gated_edges == edge_mark && strobes == strobe_mark && !wake,
+          "gated clock stopped and no frame while armed and idle");
+    send(WAKE_CODE);
     check(gated_edges - edge_mark >= 60, "gated clock running in a frame");
     idle(8);
     edge_mark = gated_edges;
@@ -269,11 +318,16 @@ module dw_correlator_tb;
     check(gated_edges == edge_mark && !bit_strobe, "gated clock stopped after the frame");
 
     // wake holds until reset
-    send(8'h80, TAIL);
+    send(8'h80);
     idle(8);
     check(wake && bits == 8'h80, "wake holds over a later frame");
-    reset_dut(1'b1);
+    reset_dut(1'b0);
     check(!wake, "wake cleared by reset");
+
+    // Strong carriers run last, because the model's linear high-pass holds
+    // AMP tens of millivolts below its rest for tens of milliseconds after
+    // them.
+    envelope_checks(1);
 
     check(long_strobes == 0, "bit_strobe lasts one cycle");
 

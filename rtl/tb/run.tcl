@@ -34,14 +34,18 @@ proc run_program {args} {
   return [list $status $output]
 }
 
-proc compile_bench {top sources vvp} {
+proc compile_bench {top sources vvp {defines {}}} {
   foreach source $sources {
     if {![file readable $source]} {
       error "missing file $source"
     }
   }
   file delete $vvp
-  lassign [run_program iverilog -g2012 -Wall -s $top -o $vvp {*}$sources] status output
+  set flags {}
+  foreach define $defines {
+    lappend flags -D$define
+  }
+  lassign [run_program iverilog -g2012 -Wall {*}$flags -s $top -o $vvp {*}$sources] status output
   if {$status != 0 || ![file exists $vvp]} {
     error "iverilog failed on $top:\n$output"
   }
@@ -61,17 +65,29 @@ proc run_bench {vvp} {
   return [list $failed $output]
 }
 
-proc main {root strict} {
-  cd $root
-  set build build/rtl/tb
-  file mkdir $build
+# The benches as top, sources and defines. With the chain model, the main
+# bench drives rx_n from the model's comparator output.
+proc correlator_benches {with_model} {
   set design {rtl/dw_correlator.sv rtl/dw_clock_gate.sv}
+  set sources [concat $design rtl/tb/dw_correlator_tb.sv]
+  set main [list dw_correlator_tb $sources {}]
+  if {$with_model} {
+    set main [list dw_correlator_tb [concat $sources model/dw_chain.sv] CHAIN_MODEL]
+  }
+  return [list $main [list dw_correlator_reset_tb [concat $design rtl/tb/dw_correlator_reset_tb.sv] {}]]
+}
 
+# Compiles and runs each bench in build, prints its FAIL lines and summary,
+# and returns the checks and failures of all and the reset bench's unknowns.
+proc run_suite {build benches} {
+  file mkdir $build
+  set checks 0
   set failures 0
   set unknowns ""
-  foreach top {dw_correlator_tb dw_correlator_reset_tb} {
-    set vvp $build/$top.vvp
-    compile_bench $top [concat $design rtl/tb/$top.sv] $vvp
+  foreach bench $benches {
+    lassign $bench top sources defines
+    set vvp [file join $build $top.vvp]
+    compile_bench $top $sources $vvp $defines
     lassign [run_bench $vvp] failed output
     foreach line [split $output \n] {
       if {[string match FAIL* $line]} {
@@ -79,12 +95,21 @@ proc main {root strict} {
       }
     }
     puts "$top: [lindex [split [string trim $output] \n] end]"
+    incr checks [tcl::mathop::+ {*}[parse_summary $output]]
     incr failures $failed
     if {$top eq "dw_correlator_reset_tb"} {
       set unknowns [parse_figure $output reset_unknowns]
     }
   }
+  if {$unknowns eq ""} {
+    error "no reset bench in the suite"
+  }
+  return [list $checks $failures $unknowns]
+}
 
+proc main {root strict} {
+  cd $root
+  lassign [run_suite build/rtl/tb [correlator_benches 0]] checks failures unknowns
   puts "failures = $failures"
   puts "reset_unknowns = $unknowns"
   if {$strict && ($failures > 0 || $unknowns > 0)} {

@@ -44,6 +44,42 @@ test source-missing "missing source fails and names the file" -body {
       [file join [temporaryDirectory] absent.vvp]
 } -returnCodes error -match glob -result "missing file *absent.sv"
 
+set cases [file join $root tests cases logic]
+
+proc case_bench {top {defines {}}} {
+  return [list $top [list [file join $::cases $top.sv]] $defines]
+}
+
+test suite-known "checks, failures and unknowns of a suite with a known answer" -body {
+  run_suite [file join [temporaryDirectory] suite] \
+      [list [case_bench failing_tb] [case_bench dw_correlator_reset_tb]]
+} -output "failing_tb: FAIL planted check\nfailing_tb: 3 passed, 1 failed\n*" -match glob -result {11 3 2}
+
+test suite-defines "a define reaches the compiler" -body {
+  run_suite [file join [temporaryDirectory] suite] \
+      [list [case_bench defined_tb CHAIN_MODEL] [case_bench dw_correlator_reset_tb]]
+} -output * -match glob -result {8 2 2}
+
+test suite-undefined "the same bench fails without its define" -body {
+  run_suite [file join [temporaryDirectory] suite] \
+      [list [case_bench defined_tb] [case_bench dw_correlator_reset_tb]]
+} -output * -match glob -result {8 3 2}
+
+test suite-crash "a bench that stops with no failed check fails" -body {
+  run_suite [file join [temporaryDirectory] suite] \
+      [list [case_bench crashing_tb] [case_bench dw_correlator_reset_tb]]
+} -returnCodes error -match glob -result "*crashing_tb.vvp exited with 1 but reports 0 failures"
+
+test suite-no-reset "a suite without the reset bench fails" -body {
+  run_suite [file join [temporaryDirectory] suite] [list [case_bench failing_tb]]
+} -output * -match glob -returnCodes error -result "no reset bench in the suite"
+
+test suite-model "the model's bench compiles the model with its define" -body {
+  lindex [correlator_benches 1] 0
+} -result {dw_correlator_tb {rtl/dw_correlator.sv rtl/dw_clock_gate.sv rtl/tb/dw_correlator_tb.sv model/dw_chain.sv} CHAIN_MODEL}
+
+file delete -force [file join [temporaryDirectory] suite]
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -1,0 +1,698 @@
+dogwatch wake-up receiver
+=========================
+
+dogwatch is an always-on wake-up receiver hard macro for a cardiac pacemaker
+SoC on IHP SG13G2. It detects an 8-bit on-off keyed wake-up code on the
+403 MHz telemetry carrier at -45 dBm and 100 kb/s, and asserts ``WAKE`` when
+the code set on ``CODE[7:0]`` arrives. The analog chain runs from the
+lithium-iodine cell on sg13_hv devices, rhigh, rsil and cap_cmim. The
+correlator and the comparator's output inverter run from the SoC's always-on
+1.2 V rail. Supply ripple from the neighbouring microcontroller must never
+wake the macro.
+
+::
+
+ RF 50 ohm -- L-match (off chip, coil Q 15) -- RFIN
+                                                | cap_cmim (DC block)
+ dw_reference --bias, VREF, READY--+            v
+   beta multiplier                 +--> dw_detector   signal arm --+ pseudo-differential
+   + start-up leg                  |    replica arm  -----------+  |
+                                   |                            v  v
+                                   +--> dw_feedback (Cin, Cf, pseudo-resistors, hold switches)
+                                   |    + dw_ota  = baseband stage, gain 10
+                                   |                            | AMP
+                                   +--> dw_threshold -- VTH --> dw_comparator -- RX_N (1.2 V) --> dw_correlator --> WAKE
+                                   |    5-bit rhigh string       hysteretic         800 kHz, majority of 8
+                                   +---- TRIM[4:0] (1.2 V pins, level-shifted up)
+
+Operation
+---------
+
+The beta multiplier (dw_reference) sets a unit current of 50 nA at tt that
+scales as n Ut / R of rhigh, and it provides VREF and READY. A start-up leg
+brings it out of its zero-current state and idles once it is up. The
+detector (dw_detector) has two source followers in weak inversion. The
+signal arm's gate is driven from RFIN through a cap_cmim, so its average
+source voltage rises by about A^2/(4 n^2 Ut) for a gate amplitude A. The
+replica arm sees no RF and cancels supply and temperature. The baseband
+stage (dw_feedback around dw_ota) amplifies DETP minus DETN by Cin/Cf = 10
+around VREF, with a high-pass corner designed below 20 Hz. The continuous-time
+comparator (dw_comparator) has internal hysteresis and trips when AMP
+exceeds VTH, which dw_threshold places above VREF by the trimmed amount. Its
+output inverter on VDDL drives ``RX_N`` low while a carrier is seen.
+
+After power-up, READY holds the comparator's output low and shorts the
+stage's inputs until the stage has settled. An unpowered or unbiased cell
+side leaves RX_N reading no carrier.
+
+The correlator samples the synchronised RX_N at 800 kHz. It arms once it has
+seen 8 consecutive idle samples after reset. The first carrier sample after
+idle starts a frame, and each following group of 8 samples is decided by
+majority, 5 or more carrier samples being a 1. Each decided bit is shifted
+into ``BITS[7:0]`` (MSB first) with a one-cycle ``BIT_STROBE``. After 8 bits
+the frame is compared with ``CODE[7:0]``, WAKE rises on a match and holds
+until reset, and the correlator returns to idle. Outside a frame only the
+synchroniser and the start detector are clocked. Valid codes have their
+first bit set, so that no one-bit flip of a valid code matches.
+
+.. figure:: plots/burst.png
+
+   A -45 dBm burst of bits 1 then 0 through the whole chain at tt (burst
+   bench), trimmed, with the correlator in the transient through d_cosim.
+
+The burst bench prints the levels of the chain at the peak of the burst.
+
+.. list-table:: Levels at -45 dBm, schematic (abdb7c1) / extracted (cc75b78)
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - slow_cold
+     - fast_hot
+   * - RFIN (mV peak)
+     - 23.0 / 22.5
+     - 23.1 / 22.6
+     - 22.8 / 22.3
+   * - DETP minus DETN (mV)
+     - 3.34 / 2.84
+     - 3.60 / 3.14
+     - 3.00 / 2.47
+   * - AMP above rest (mV)
+     - 24.0 / 23.4
+     - 27.5 / 26.8
+     - 19.0 / 18.6
+   * - READY after the start of the supply ramp (us, powerup bench)
+     - 112 / 112
+     - 196 / 195
+     - 60 / 60
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - RFIN
+     - in
+     - RF
+     - carrier from the L-match, no DC
+   * - VBAT, VSS
+     - supply
+     - cell
+     - lithium-iodine cell and ground
+   * - VDDL
+     - supply
+     - logic
+     - always-on logic rail
+   * - TRIM[4:0]
+     - in
+     - logic
+     - threshold trim, static, 00000 is the highest trip point
+   * - CODE[7:0]
+     - in
+     - logic
+     - wake-up code, static, first bit set
+   * - CLK
+     - in
+     - logic
+     - 800 kHz clock
+   * - RST_N
+     - in
+     - logic
+     - asynchronous reset, active low
+   * - WAKE
+     - out
+     - logic
+     - high after the code was received, until reset
+   * - BIT_STROBE
+     - out
+     - logic
+     - one clock period for each decided bit
+   * - BITS[7:0]
+     - out
+     - logic
+     - decided bits, MSB first
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VBAT
+     - 2.0
+     - 2.8
+     - 2.8
+     - V
+   * - VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Carrier at the 50 ohm source
+     - -45
+     -
+     -
+     - dBm
+   * - Carrier frequency
+     -
+     - 403
+     -
+     - MHz
+   * - Bit rate, on-off keyed
+     -
+     - 100
+     -
+     - kb/s
+   * - CLK
+     -
+     - 800
+     -
+     - kHz
+
+The L-match is off chip, a series coil with Q 15 and a shunt capacitor. It is
+tuned once on the extracted input at tt (174.3 kohm in parallel with
+24.3 fF) and kept at every corner, as a board would be. The benches use
+279.2 nH with 47.1 ohm of coil loss and 534.3 fF.
+
+The sign-off corners are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - rhigh, rsil, cap_cmim
+     - VBAT (V)
+     - VDDL (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 2.8
+     - 1.2
+     - 27
+   * - slow_cold
+     - ss
+     - wcs
+     - 2.0
+     - 1.08
+     - 0
+   * - fast_hot
+     - ff
+     - bcs
+     - 2.8
+     - 1.32
+     - 70
+
+Each block's shortest bench also ran once at the four crossings of these
+ranges on the schematic of commit 3356699, and every row was met there
+(Crossings, section Rows).
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run signoff/dogwatch.toml`` and
+names its source and run. A run is named by the commit whose CI run made it.
+The schematic figures come from the CI run of commit abdb7c1. The extracted
+ones come from the CI run of commit cc75b78, with dw_detector, dw_feedback
+and dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
+dw_comparator simulated from their schematics. Both runs ended SIGNOFF OPEN.
+A model figure comes from the real-number model of the chain. Where a row
+has no figure yet, its cells read "not yet run".
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 30 8 18 14 14 14
+
+   * - Row
+     - Limit
+     - Source (run)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - -45 dBm burst of bits 1 then 0 after trim, bit errors
+     - 0
+     - schematic (abdb7c1)
+     - 0
+     - 0
+     - 0
+   * -
+     -
+     - extracted (cc75b78)
+     - 0
+     - 0
+     - 0
+   * - Wake code wakes and its eight one-bit flips do not at -45 dBm, trials in error
+     - 0
+     - model
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF
+     - 0
+     - schematic (abdb7c1)
+     - 0
+     - 0
+     - 0
+   * -
+     -
+     - extracted (cc75b78)
+     - 0
+     - 0
+     - 0
+   * - Settling to 1% of a 0.2 V output step into the comparator (us)
+     - 5 max
+     - schematic (abdb7c1)
+     - 2.91
+     - 4.23
+     - 1.83
+   * -
+     -
+     - extracted (cc75b78)
+     - 3.02
+     - 4.39
+     - 1.90
+   * - Phase margin of the baseband stage (deg)
+     - 60 min
+     - schematic (abdb7c1)
+     - 95.9
+     - 97.5
+     - 92.7
+   * -
+     -
+     - extracted (cc75b78)
+     - 91.3
+     - 92.1
+     - 89.0
+   * - Reference current within 5% of final after a 10 us ramp (us)
+     - 50 max
+     - schematic (abdb7c1)
+     - 21.0
+     - 32.6
+     - 17.6
+   * -
+     -
+     - extracted (cc75b78)
+     - 21.0
+     - 32.6
+     - 17.6
+   * - Rising trip point against target after trim, worst of 20 mismatch samples (mV)
+     - 1.5 max
+     - schematic (abdb7c1)
+     - 1.01 (sample 5)
+     -
+     -
+   * -
+     -
+     - extracted (cc75b78)
+     - 1.06 (sample 20)
+     -
+     -
+   * - Trip point sigma before trim (mV, printed)
+     -
+     - schematic (abdb7c1)
+     - 3.96
+     -
+     -
+   * -
+     -
+     - extracted (cc75b78)
+     - 3.35
+     -
+     -
+   * - Current from both rails at 2.8 V and 27 C (uA)
+     - 6 max
+     - schematic (abdb7c1)
+     - 2.68
+     -
+     -
+   * -
+     -
+     - extracted (cc75b78)
+     - 2.60
+     -
+     -
+   * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
+     - 1 max
+     - model
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Sensitivity, lowest RF level that wakes (dBm, stretch)
+     - -50 max
+     - model
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Supply rejection at 100 kHz (dB, stretch)
+     - 40 min
+     - schematic (abdb7c1)
+     - 36.7
+     - 36.6
+     - 39.0
+   * -
+     -
+     - extracted (cc75b78)
+     - 34.9
+     - 33.7
+     - 38.2
+   * - Noise at AMP, a .noise estimate (mV rms, stretch)
+     - 1 max
+     - schematic (abdb7c1)
+     - 0.94
+     - 0.86
+     - 1.06
+   * -
+     -
+     - extracted (cc75b78)
+     - 0.94
+     - 0.86
+     - 1.06
+   * - Self-checking correlator bench around the model, failed checks
+     - 0
+     - RTL and model
+     - not yet run
+     -
+     -
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - RTL
+     - not yet run
+     -
+     -
+   * - Worst setup slack of the routed correlator, slow and fast with 5% derate (ns)
+     - 0 min
+     - routed netlist
+     - not yet run
+     -
+     -
+   * - Worst hold slack of the routed correlator, slow and fast with 5% derate (ns)
+     - 0 min
+     - routed netlist
+     - not yet run
+     -
+     -
+   * - Detailed-route violations of the correlator
+     - 0
+     - routed netlist
+     - not yet run
+     -
+     -
+
+The two stretch rows of supply rejection and of noise at fast_hot are
+missed, and the sign-off lists them as open. The current and the trim rows
+are specified at tt alone. Logic and flow rows have no process corner, since
+the flow script times the slow and fast libraries itself.
+
+The project holds the design to further rows of its own.
+
+.. list-table:: Design rows, schematic (abdb7c1) / extracted (cc75b78)
+   :header-rows: 1
+   :widths: 40 8 14 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VTH minus the peak of AMP under the 50 mV ripple (mV)
+     - 2 min
+     - 3.96 / 3.88
+     - 3.63 / 3.52
+     - 4.39 / 4.35
+   * - Comparator toggles with the ripple doubled to 100 mV
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - AMP 20 us after READY rises against READY held low, whole chain (mV)
+     - 0.15
+     - 0.070 / 0.050
+     - 0.038 / 0.036
+     - 0.141 / 0.118
+   * - AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV)
+     - 2
+     - 0.005 / 0.046
+     - 0.070 / 0.185
+     - 0.971 / 0.828
+   * - Input resistance at 403 MHz (kohm)
+     - 50 min
+     - 317 / 174
+     - 405 / 195
+     - 226 / 151
+   * - Share of RFIN at the signal gate
+     - 0.9 min
+     - 0.943 / 0.930
+     - 0.949 / 0.938
+     - 0.934 / 0.919
+   * - Largest threshold step between adjacent codes (mV)
+     - 2
+     - 1.61 / 1.61
+     - 1.65 / 1.65
+     - 1.60 / 1.60
+   * - Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV)
+     - 2
+     - 1.81 / 1.81
+     -
+     -
+   * - False wakes during a supply ramp, CODE 0xFF / 0xF0
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Cell up first and VDDL later, false wakes and carrier seen
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - AMP minus VREF at rest (mV)
+     - 10
+     - 0.92 / 1.08
+     - 0.99 / 1.12
+     - 1.24 / 1.41
+
+Whether the chain still wakes 0.5 ms after a -20 dBm, 80 us overload is not
+recorded yet. The stage-level overload row above is met.
+
+Baseband stage
+--------------
+
+The stage is a two-stage Miller OTA with RC compensation inside an
+AC-coupled capacitive feedback network of gain 10. It was sized by gm/ID at
+slow_cold, where every time constant is about 1.46 times longer than at tt,
+for the least current that settles within 4.3 us there. Its settling and
+phase margin are in the rows above.
+
+.. figure:: plots/stage.png
+
+   The settle bench's 20 mV steps at DETP through the detector's output
+   resistance, and the loop gain of the loop bench (Tian's double
+   injection at the amplifier output), at the three corners.
+
+Threshold and trim
+------------------
+
+VTH is set by a current through a tapped rhigh string referred to VREF.
+The string current mixes a share from the beta multiplier with a share
+that falls with temperature, so that the step does not grow from 0 to
+70 C. TRIM = 00000, the SoC's reset value, selects the highest trip point,
+so that an untrimmed part is quiet, and each higher code lowers it by one
+step.
+
+.. figure:: plots/threshold.png
+
+   VTH minus VREF at each trim code (threshold bench), the mean over the
+   last quarter of each 16 us code slot, as the bench measures it.
+
+The production trim binary-searches the code at 27 C and 2.8 V. Each trial
+holds the part at one code and applies, at the amplifier input through the
+detector's output resistance, the baseband step that a threshold-level
+burst makes there (target over gain, plus half a code step). The trial
+counts as a trip when RX_N is below half of VDDL at the end of its window,
+so that a glitch that recovers is no trip. The search looks for the lowest
+code that trips.
+
+#. Apply code 0. If it trips, the result is code 0.
+#. For each bit from TRIM4 down to TRIM0, apply the code found so far with
+   that bit set, and keep the bit when the comparator stays quiet.
+#. The result is the code found plus one. A part that stays quiet at
+   code 31 fails the trim.
+
+The search takes at most six trials. It is one-sided, so the half step in
+the trial centres the result, and the error stays within half a step plus
+noise. ``trim/trim.tcl`` holds the search and ``trim/sim.tcl`` its trials in
+simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Rising trip point target above rest
+     - 7 mV
+   * - Stage gain used by the trim
+     - 10
+   * - Code step
+     - 1.6 mV
+   * - Step applied at DETP in each trial
+     - 0.78 mV
+   * - Code of the untrimmed trip point in the trim bench
+     - 14
+   * - Detector output resistance in the simulated trial
+     - 260 kohm
+   * - Trial timing in simulation
+     - step 10 us after READY is released, judged 20 us later
+
+Every bench that needs a trimmed part runs the search at its own process
+corner, then moves to its corner's temperature and supply.
+
+.. figure:: plots/trim.png
+
+   Rising trip point against the target for each mismatch sample of the
+   trim bench at tt: at the nominal code before trim (signed), and after
+   trim (the figure of the trim row, absolute).
+
+Model
+-----
+
+A real-number SystemVerilog model of the chain takes detector gain,
+settling, threshold, hysteresis and supply rejection from block simulations
+at the same corner. It runs full wake codes and sensitivity sweeps with the
+real correlator in Icarus, and its baseband amplitude is compared with the
+extracted transistors for a single-bit burst.
+
+.. figure:: plots/agreement.png
+
+   AMP above its rest for a -45 dBm single-bit burst, model against
+   transistors, at the three corners (model bench).
+
+.. figure:: plots/wake_rate.png
+
+   Share of trials that woke with the right code against RF level, on the
+   model, at the three corners (model bench).
+
+Current by block
+----------------
+
+The current bench gives 2.60 uA from both rails at tt with the core
+extracted (2.09 uA from the cell and 0.51 uA from VDDL). The block figures
+come from hand runs of each block's schematic at tt. The detector ran with
+an ideal 50 nA bias in place of dw_reference, and the correlator as its gate
+netlist on the kit's transistors with the clock running. These runs predate
+the output diode of dw_ota, whose current is taken from the sizing and was
+not run on its own. The block figures add up to 2.26 uA, and the
+difference from the bench has not been traced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current at tt
+   * - dw_reference
+     - 0.34 uA
+   * - dw_detector
+     - 0.30 uA
+   * - dw_feedback
+     - none
+   * - dw_ota
+     - 1.10 uA, and about 0.05 uA in its output source's diode
+   * - dw_threshold
+     - 0.20 uA
+   * - dw_comparator
+     - 0.16 uA
+   * - dw_correlator
+     - 0.11 uA from VDDL, idle
+
+Layout
+------
+
+dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
+in ``layout/`` from the kit's device generators, and every bench simulates
+their extracted layout. Each has its own analog sign-off, which passed with
+DRC and LVS clean in the CI run of commit cc75b78. dw_reference,
+dw_threshold and dw_comparator are not drawn yet, and the correlator is not
+placed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Block
+     - Area (um^2)
+     - Matching
+   * - dw_detector
+     - 2186
+     - arm transistors as four 4/1 um fingers A B B A between two dummies,
+       current sinks likewise, the two coupling capacitors side by side
+       between dummy plates, the two 96 um gate resistors as nine mirrored
+       strips each between dummy strips
+   * - dw_feedback
+     - 4703
+     - 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a
+       common-centroid 4 x 6 core inside a ring of 24 dummies, every dummy
+       on VREF, READY kept 8 um from every input-node shape
+   * - dw_ota
+     - 2268
+     - input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well,
+       load mirror as six rows D A B B A D, the 112.6 um zero resistor as
+       eight strips in series
+
+.. list-table:: Rows of each drawn block, extracted (cc75b78)
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dw_detector
+     - share of RFIN at the signal gate, 403 MHz
+     - 0.9 min
+     - 0.930
+     - 0.937
+     - 0.921
+   * - dw_feedback
+     - closed-loop gain Cin over Cf against 10 (%)
+     - 2
+     - 0.027
+     - 0.052
+     - 0.009
+   * - dw_ota
+     - open-loop gain at 1 Hz (dB)
+     - 66 min
+     - 103.3
+     - 104.2
+     - 101.6
+   * - dw_detector, dw_feedback, dw_ota
+     - largest distance from N+ to a substrate tie, LU.b (um)
+     - 20
+     - 6.84, 0 and 4.50
+     -
+     -
+   * - dw_detector, dw_feedback, dw_ota
+     - pairs of shapes closer than the wide-metal space allows
+     - 0
+     - 0
+     -
+     -

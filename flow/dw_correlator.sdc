@@ -1,0 +1,13 @@
+current_design dw_correlator
+
+set clk_period 1250
+set io_share 0.2
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set inputs [all_inputs -no_clocks]
+set_input_delay [expr {$clk_period * $io_share}] -clock clk $inputs
+set_output_delay [expr {$clk_period * $io_share}] -clock clk [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

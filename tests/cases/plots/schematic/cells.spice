@@ -1,0 +1,3 @@
+* The cells of bench threshold
+.subckt dw_threshold VBAT VSS
+.ends

@@ -1,0 +1,3 @@
+* The cells of bench trim
+* dw_feedback, extracted by Magic
+* dw_ota, extracted by Magic
