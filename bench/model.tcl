@@ -16,7 +16,8 @@ namespace eval model {
 
     # stage steps at DETP, threshold ramp at AMP
     variable small_step 2.5e-3
-    variable large_step 60e-3
+    # the overload row's step, which drives AMP into its rail
+    variable large_step 250e-3
     variable slope_span 50e-9
     variable ramp_top_mv 15.0
     variable ramp_bottom_mv -3.0
@@ -359,8 +360,9 @@ proc model::trip_figures {path rest_time top_time vlogic} {
 
 # Step file: time amp time rx_n. A small step up at small_at and down at
 # small_at + hold, then a large one likewise at large_at. Returns a dict of
-# the stage's gain, time constants, slopes and the comparator's delays
-# against its trip points (V above rest).
+# the stage's gain, time constants, slopes, its largest swing above rest
+# under the large step, and the comparator's delays against its trip
+# points (V above rest).
 proc model::stage_figures {path small large small_at large_at hold vlogic trip hysteresis span} {
     lassign [read_waves $path 2] amp rx
     if {[catch {
@@ -381,6 +383,7 @@ proc model::stage_figures {path small large small_at large_at hold vlogic trip h
 
         set large_end [expr {$large_at + $hold}]
         dict set figures slew_up [steepest $amp $large_at $large_end $span rise]
+        dict set figures swing [expr {[lindex [extremes $amp $large_at $large_end] 1] - $rest}]
         dict set figures slew_down [steepest $amp $large_end [expr {$large_end + $hold - $span}] $span fall]
     } message]} {
         error "$message in $path"
@@ -735,6 +738,7 @@ proc model::main {} {
     foreach name {slew_up slew_down} {
         check $name [dict get $stage $name] 0 1e12 $source
     }
+    check amp_max [dict get $stage swing] 0 10 $source
     foreach name {delay_rise delay_fall} {
         check $name [dict get $stage $name] -1e-12 $hold $source
     }
@@ -792,7 +796,7 @@ proc model::main {} {
     set parameters [dict create \
         MATCH_GAIN $match_gain DET_GAIN $det_gain DET_KNEE $det_knee DET_TAU $det_tau \
         STAGE_GAIN [dict get $stage gain] HP_CORNER $corner STAGE_TAU $tau \
-        SLEW_UP [dict get $stage slew_up] SLEW_DOWN [dict get $stage slew_down] \
+        SLEW_UP [dict get $stage slew_up] SLEW_DOWN [dict get $stage slew_down] AMP_MAX [dict get $stage swing] \
         TRIP $trip HYSTERESIS $hysteresis \
         DELAY_RISE [dict get $stage delay_rise] DELAY_FALL [dict get $stage delay_fall] \
         PSR_DB $psr_db NOISE_RMS [expr {$noise_mv / 1000.0}] \
@@ -872,6 +876,7 @@ proc model::main {} {
     puts "stage_tau_down_us = [format %.4g [expr {[dict get $stage tau_down] * 1e6}]]"
     puts "slew_up_v_per_us = [format %.4g [expr {[dict get $stage slew_up] * 1e-6}]]"
     puts "slew_down_v_per_us = [format %.4g [expr {[dict get $stage slew_down] * 1e-6}]]"
+    puts "amp_max_mv = [format %.4g [expr {[dict get $stage swing] * 1e3}]]"
     if {$bound} {
         puts "hp_corner_max_hz = [format %.3g $corner]"
     } else {

@@ -11,8 +11,9 @@ module dw_chain #(
   parameter real STAGE_GAIN = 10.05,
   parameter real HP_CORNER  = 0.0808,     // Hz, a bound: a 2 ms hold showed no droop
   parameter real STAGE_TAU  = 0.5735e-6,  // linear settling, s
-  parameter real SLEW_UP    = 1.953e6,    // V/s
-  parameter real SLEW_DOWN  = 0.6624e6,   // V/s
+  parameter real SLEW_UP    = 0.6068e6,   // V/s
+  parameter real SLEW_DOWN  = 2.135e6,    // V/s
+  parameter real AMP_MAX    = 1.900,      // largest swing of AMP above its rest, V
   parameter real TRIP       = 6.704e-3,   // rising trip point above the rest of AMP, V
   parameter real HYSTERESIS = 3.009e-3,   // V
   parameter real DELAY_RISE = 0.4433e-6,  // AMP crossing up to RX_N falling, s
@@ -80,10 +81,12 @@ module dw_chain #(
     // off for seconds here, unlike the transistors' overload row.
     baseline = det + (baseline - det) * HP_DECAY;
 
-    // linear settling, limited by the slew rates
+    // linear settling, limited by the slew rates and the output swing
     target = STAGE_GAIN * (det - baseline);
     step = (target - amp) * (1.0 - STAGE_DECAY);
     amp = amp + clamp(step, -SLEW_DOWN * TIME_STEP, SLEW_UP * TIME_STEP);
+    if (amp > AMP_MAX)
+      amp = AMP_MAX;
 
     // The noise is white noise through the stage's own settling pole,
     // scaled to the rms of the .noise estimate.

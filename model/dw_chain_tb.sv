@@ -13,8 +13,9 @@ module dw_chain_tb #(
   parameter real STAGE_GAIN    = 10.05,
   parameter real HP_CORNER     = 0.0808,
   parameter real STAGE_TAU     = 0.5735e-6,
-  parameter real SLEW_UP       = 1.953e6,
-  parameter real SLEW_DOWN     = 0.6624e6,
+  parameter real SLEW_UP       = 0.6068e6,
+  parameter real SLEW_DOWN     = 2.135e6,
+  parameter real AMP_MAX       = 1.900,
   parameter real TRIP          = 6.704e-3,
   parameter real HYSTERESIS    = 3.009e-3,
   parameter real DELAY_RISE    = 0.4433e-6,
@@ -48,7 +49,7 @@ module dw_chain_tb #(
     dw_chain #(
       .MATCH_GAIN (MATCH_GAIN), .DET_GAIN (DET_GAIN), .DET_KNEE (DET_KNEE),
       .DET_TAU (DET_TAU), .STAGE_GAIN (STAGE_GAIN), .HP_CORNER (HP_CORNER),
-      .STAGE_TAU (STAGE_TAU), .SLEW_UP (SLEW_UP), .SLEW_DOWN (SLEW_DOWN),
+      .STAGE_TAU (STAGE_TAU), .SLEW_UP (SLEW_UP), .SLEW_DOWN (SLEW_DOWN), .AMP_MAX (AMP_MAX),
       .TRIP (TRIP), .HYSTERESIS (HYSTERESIS), .DELAY_RISE (DELAY_RISE),
       .DELAY_FALL (DELAY_FALL), .PSR_DB (PSR_DB), .NOISE_RMS (NOISE_RMS),
       .TIME_STEP (TIME_STEP), .SEED (index + 1)
@@ -76,7 +77,7 @@ module dw_chain_tb #(
   dw_chain #(
     .MATCH_GAIN (MATCH_GAIN), .DET_GAIN (DET_GAIN), .DET_KNEE (DET_KNEE),
     .DET_TAU (DET_TAU), .STAGE_GAIN (STAGE_GAIN), .HP_CORNER (HP_CORNER),
-    .STAGE_TAU (STAGE_TAU), .SLEW_UP (SLEW_UP), .SLEW_DOWN (SLEW_DOWN),
+    .STAGE_TAU (STAGE_TAU), .SLEW_UP (SLEW_UP), .SLEW_DOWN (SLEW_DOWN), .AMP_MAX (AMP_MAX),
     .TRIP (TRIP), .HYSTERESIS (HYSTERESIS), .DELAY_RISE (DELAY_RISE),
     .DELAY_FALL (DELAY_FALL), .PSR_DB (PSR_DB), .NOISE_RMS (0.0),
     .TIME_STEP (TIME_STEP), .SEED (1)

@@ -236,8 +236,9 @@ test trip-2 {an output that rises on the rising ramp (swapped edge) fails} -body
 } -returnCodes error -match glob -result {*carrier at rest in *ramp_swapped.data}
 
 # stage: rest 0.9 V, 2.5 mV steps at 10 and 30 us for gain 10 and 0.6 us,
-# 60 mV at 50 and 70 us slewing at 1.8 and 0.7 V/us; the comparator trips
-# 0.4 us after AMP passes 7 mV and releases 1 us after it falls below 3 mV
+# 60 mV at 50 and 70 us slewing at 1.8 and 0.7 V/us to a swing of 0.6 V;
+# the comparator trips 0.4 us after AMP passes 7 mV and releases 1 us after
+# it falls below 3 mV
 proc stage_amp {time} {
     set small [expr {[exponential 10e-6 0 0.025 0.6e-6 $time] - [exponential 30e-6 0 0.025 0.6e-6 $time]}]
     set up [expr {min(max(($time - 50e-6) * 1.8e6, 0.0), 0.6)}]
@@ -262,10 +263,10 @@ test stage-1 {gain, time constants, delays and slopes of known steps} -body {
     set ::stage_rise [expr {[stage_trip 0.003 fall 30e-6] + 1.0e-6}]
     set path [write_columns stage.data [grid 0 90e-6 10e-9] stage_amp {apply {t {pulse_low $::stage_fall $::stage_rise $t}}}]
     set figures [model::stage_figures $path 2.5e-3 60e-3 10e-6 50e-6 20e-6 1.2 0.007 0.004 50e-9]
-    lmap {name expected} {gain 10 tau_up 0.6e-6 tau_down 0.6e-6 delay_rise 0.4e-6 delay_fall 1.0e-6 slew_up 1.8e6 slew_down 0.7e6} {
+    lmap {name expected} {gain 10 tau_up 0.6e-6 tau_down 0.6e-6 delay_rise 0.4e-6 delay_fall 1.0e-6 slew_up 1.8e6 slew_down 0.7e6 swing 0.6} {
         near [dict get $figures $name] $expected 0.02
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test stage-2 {a comparator that never trips fails and names the file} -body {
     set path [write_columns stage_quiet.data [grid 0 90e-6 10e-9] stage_amp {apply {t {expr {1.2}}}}]

@@ -312,7 +312,10 @@ module dw_correlator_tb;
           "gated clock stopped and no frame while armed and idle");
     send(WAKE_CODE);
     check(gated_edges - edge_mark >= 60, "gated clock running in a frame");
-    idle(8);
+    // The chain's tail after the last 1 can open a false frame, which is
+    // dropped at the fourth idle sample of its first bit, up to 9 clocks
+    // after the frame with the model's comparator delay.
+    idle(16);
     edge_mark = gated_edges;
     idle(16);
     check(gated_edges == edge_mark && !bit_strobe, "gated clock stopped after the frame");
