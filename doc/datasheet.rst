@@ -86,6 +86,11 @@ The burst bench prints the levels of the chain at the peak of the burst.
      - 196 / 195
      - 60 / 60
 
+The burst bench integrates with gear at reltol 1e-3, which damps the
+L-match's resonance, so these levels read low. The model bench's
+trapezoidal runs of the detector and stage at tt read RFIN 24.8 mV and AMP
+28.5 mV for the same burst.
+
 Pins
 ----
 
@@ -232,8 +237,9 @@ The schematic figures come from the CI run of commit abdb7c1. The extracted
 ones come from the CI run of commit cc75b78, with dw_detector, dw_feedback
 and dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
 dw_comparator simulated from their schematics. Both runs ended SIGNOFF OPEN.
-A model figure comes from the real-number model of the chain. Where a row
-has no figure yet, its cells read "not yet run".
+A model figure comes from the real-number model of the chain, built at
+each corner by the model bench from runs of the extracted core, and, like
+the logic and flow figures, comes from the CI run of commit 0b225c4.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -259,10 +265,10 @@ has no figure yet, its cells read "not yet run".
      - 0
    * - Wake code wakes and its eight one-bit flips do not at -45 dBm, trials in error
      - 0
-     - model
-     - not yet run
-     - not yet run
-     - not yet run
+     - model (0b225c4)
+     - 0
+     - 0
+     - 0
    * - Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF
      - 0
      - schematic (abdb7c1)
@@ -349,16 +355,16 @@ has no figure yet, its cells read "not yet run".
      -
    * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
      - 1 max
-     - model
-     - not yet run
-     - not yet run
-     - not yet run
+     - model (0b225c4)
+     - 0.34
+     - 0.28
+     - 0.32
    * - Sensitivity, lowest RF level that wakes (dBm, stretch)
      - -50 max
-     - model
-     - not yet run
-     - not yet run
-     - not yet run
+     - model (0b225c4)
+     - -50
+     - -52
+     - -50
    * - Supply rejection at 100 kHz (dB, stretch)
      - 40 min
      - schematic (abdb7c1)
@@ -385,32 +391,32 @@ has no figure yet, its cells read "not yet run".
      - 1.06
    * - Self-checking correlator bench around the model, failed checks
      - 0
-     - RTL and model
-     - not yet run
+     - RTL and model (0b225c4)
+     - 0
      -
      -
    * - Outputs unknown after reset in Icarus
      - 0
-     - RTL
-     - not yet run
+     - RTL (0b225c4)
+     - 0
      -
      -
    * - Worst setup slack of the routed correlator, slow and fast with 5% derate (ns)
      - 0 min
-     - routed netlist
-     - not yet run
+     - routed netlist (0b225c4)
+     - 998.75
      -
      -
    * - Worst hold slack of the routed correlator, slow and fast with 5% derate (ns)
      - 0 min
-     - routed netlist
-     - not yet run
+     - routed netlist (0b225c4)
+     - 0.117
      -
      -
    * - Detailed-route violations of the correlator
      - 0
-     - routed netlist
-     - not yet run
+     - routed netlist (0b225c4)
+     - 0
      -
      -
 
@@ -492,7 +498,11 @@ The project holds the design to further rows of its own.
      - 1.24 / 1.41
 
 Whether the chain still wakes 0.5 ms after a -20 dBm, 80 us overload is not
-recorded yet. The stage-level overload row above is met.
+recorded yet, because the run needs reltol 1e-5 and about 8 hours of one
+core a corner. The stage-level overload row above is met. A run of the
+burst bench's chain at -20 dBm (tt, core extracted, reltol 1e-4) decided
+bits 1 then 0 correctly, with AMP at the rail 1.90 V above rest and RX_N
+released 5.4 us after the carrier ended.
 
 Baseband stage
 --------------
@@ -572,6 +582,12 @@ corner, then moves to its corner's temperature and supply.
    trim bench at tt: at the nominal code before trim (signed), and after
    trim (the figure of the trim row, absolute).
 
+At code 14 the untrimmed trip point lay 4.45 mV above the 7 mV target on
+average over the 20 samples of the CI run of 0b225c4, and the trimmed codes
+ran from 13 to 20, most near 17. The trim range of 31 codes covers that
+offset with margin on both sides, so the nominal code of the plan was left
+as it is.
+
 Model
 -----
 
@@ -580,6 +596,90 @@ settling, threshold, hysteresis and supply rejection from block simulations
 at the same corner. It runs full wake codes and sensitivity sweeps with the
 real correlator in Icarus, and its baseband amplitude is compared with the
 extracted transistors for a single-bit burst.
+
+The model bench takes every parameter from simulations that it runs at its
+own corner with the core extracted, and prints them.
+
+.. list-table:: Model parameters (model bench, CI of 0b225c4)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trim code
+     - 16
+     - 16
+     - 16
+   * - RFIN over the source's open-circuit peak
+     - 6.976
+     - 7.007
+     - 6.924
+   * - detector gain k (1/V)
+     - 4.889
+     - 5.527
+     - 3.946
+   * - detector knee (mV)
+     - 117.6
+     - 105.9
+     - 141.0
+   * - detector output pole (ns)
+     - 130
+     - 186
+     - 85
+   * - stage gain
+     - 10.05
+     - 10.03
+     - 9.97
+   * - settling time constant, up / down (us)
+     - 0.574 / 0.565
+     - 0.804 / 0.791
+     - 0.368 / 0.380
+   * - slew rate, up / down (V/us)
+     - 0.61 / 2.13
+     - 0.31 / 0.96
+     - 1.37 / 3.44
+   * - swing of AMP above rest (mV)
+     - 1900
+     - 1074
+     - 1909
+   * - high-pass corner (Hz)
+     - below 0.0808
+     - 0.154
+     - 4.38
+   * - rising trip point above rest (mV)
+     - 6.70
+     - 6.78
+     - 6.75
+   * - hysteresis (mV)
+     - 3.01
+     - 2.62
+     - 3.80
+   * - comparator delay, rise / fall (us)
+     - 0.44 / 1.08
+     - 0.53 / 1.45
+     - 0.31 / 0.68
+   * - supply rejection at 100 kHz (dB)
+     - 34.5
+     - 33.2
+     - 37.8
+   * - noise at AMP, a .noise estimate (mV rms)
+     - 0.94
+     - 0.86
+     - 1.06
+   * - AMP for a -45 dBm bit, transistors / model (mV)
+     - 28.5 / 29.6
+     - 32.5 / 33.5
+     - 22.6 / 23.5
+
+The detector's gain and knee come from a sweep from -51 to -27 dBm with
+short carriers, the stage's figures from steps of 2.5 mV and 0.25 V at DETP
+through the detector's output resistance, the trip point and hysteresis
+from a ramp after the production trim, and the noise from the noise bench
+(a .noise estimate). At tt the high-pass corner lies below what a 2 ms run
+resolves, so the model takes that bound. The model clips AMP at the
+stage's swing but leaves out the pseudo-resistors' fast recovery after a
+strong carrier.
 
 .. figure:: plots/agreement.png
 
@@ -590,6 +690,18 @@ extracted transistors for a single-bit burst.
 
    Share of trials that woke with the right code against RF level, on the
    model, at the three corners (model bench).
+
+Correlator
+----------
+
+The correlator is synthesised and routed by the kit's OpenROAD flow
+(``flow/run.tcl``) with the slow and fast Liberty corners, a 5% derate and
+the 800 kHz clock, and its library clock gate is kept. In the CI run of
+0b225c4 it held 194 standard cells in 2947 um^2 besides the fill
+cells, on a 150 um die. Its bench around the model drives RX_N from the
+chain model at -45 and -20 dBm through every check of wake codes, one-bit
+flips, ten clock phases, stretched tails, idle periods and a reset within
+a frame, and its reset test fails on any unknown output.
 
 Current by block
 ----------------
@@ -630,8 +742,8 @@ dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
 in ``layout/`` from the kit's device generators, and every bench simulates
 their extracted layout. Each has its own analog sign-off, which passed with
 DRC and LVS clean in the CI run of commit cc75b78. dw_reference,
-dw_threshold and dw_comparator are not drawn yet, and the correlator is not
-placed.
+dw_threshold and dw_comparator are not drawn yet, and the correlator is
+routed on its own by the flow bench, not yet joined to the analog layout.
 
 .. list-table::
    :header-rows: 1

@@ -84,8 +84,9 @@ extracted, and their figures are the README's extracted ones.
      - misses the 3 uA target, current row incomplete
      - Clock gated outside a frame; the current bench simulates the Yosys
        gate netlist on the kit's standard-cell transistors.
-     - current bench at tt (row ``current``). The flow's power report comes
-       with the flow.
+     - current bench at tt (row ``current``). The flow's power report
+       (3.3 uW at OpenSTA's default activity with the clock ungated, CI
+       run of 0b225c4) bounds a correlator in a frame.
    * - R8
      - With a Q 15 coil RFIN is at most 26.7 mV even for a lossless chip, and
        a 20 kohm input with a 0.9 divider leaves AMP at 13.8 mV at fast_hot.
@@ -104,8 +105,13 @@ extracted, and their figures are the README's extracted ones.
    * - R10
      - Bench budgets added to about 180 core-minutes.
      - CI time
-     - Budgets cut to 160 core-minutes.
-     - the whole CI's wall-clock, recorded in the README.
+     - Budgets cut to 160 core-minutes. Measured in CI with the core
+       extracted, the burst bench took longer than its 8 minutes at
+       slow_cold and the model bench longer than its 4 minutes, while the
+       whole CI stayed within 30 minutes.
+     - the whole CI's wall-clock, recorded in the README: 1380 s in the
+       CI run of 0b225c4, with burst spans of 432, 663, 435 s and model
+       spans of 319, 371, 316 s.
    * - S1
      - Charge that the opening hold switches leave on Cf decays through the
        pseudo-resistor (time constant of seconds at tt), so a code found

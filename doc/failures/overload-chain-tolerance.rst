@@ -31,3 +31,24 @@ Fix: the overload chain runs at reltol 1e-5. At the rate of the 10 us run
 core, so the chain has not been run at that tolerance yet. The burst bench
 keeps reltol 1e-3: its carrier is 25 dB weaker and lasts 10 us, and its
 bits are decided at every corner, but its charge error was not measured.
+
+Attempts at a shorter run
+-------------------------
+
+Each ran the 10 us overload at tt with the core extracted and trim code 14,
+to 30 us after the carrier, and reads AMP minus VREF after the overload
+against before it.
+
+=============================================  ========================  ========
+Setting                                        Shift                     Run time
+=============================================  ========================  ========
+trapezoidal integration, reltol 1e-4           -2.56 mV                  511 s
+gear, reltol 1e-4                              -1.20 mV                  703 s
+reltol changed from 1e-5 to 1e-2 at ``stop``   no change in the steps
+=============================================  ========================  ========
+
+ngspice kept the tolerance that the run started with across ``stop``,
+``option`` and ``resume``, so the strong carrier cannot run at 1e-5 and the
+rest of the deck at a looser tolerance in one run. A run of the target at
+tt and reltol 1e-5 was started on commit 6e2c72d and had not finished when
+this note was written.

@@ -9,6 +9,10 @@ about 2.6 uA at typical. The correlator and the comparator's output inverter
 run from the SoC's always-on 1.2 V rail. The detector and the baseband
 stage (dw_detector, dw_feedback, dw_ota) are drawn in Magic and simulated
 from their extracted layout; the other analog blocks are still schematics.
+A real-number SystemVerilog model of the chain, built at each corner from
+block runs on the extracted core, runs whole wake codes and sensitivity
+sweeps with the real correlator, and the correlator goes through the kit's
+OpenROAD flow.
 
 ```
  RF 50 ohm -- L-match (off chip, coil Q 15) -- RFIN
@@ -33,12 +37,11 @@ dw_threshold and dw_comparator still simulated from their schematics, as
 signoff's notes say. The schematic figures are from the
 `signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1, and the
 extracted ones from that of the CI run of commit cc75b78, both on
-2026-12-25 and both SIGNOFF OPEN. A sign-off run of commit 34f767a gave the
-same extracted figures, except that the late power-up stopped on its time
-step at tt before its fix (failure note on the late power-up's time step).
-The L-match was retuned on the extracted input for the second set, so RFIN
-differs between the two. The rows judge transistor benches; the model, the
-logic bench around it and the flow are not built yet.
+2026-12-25 and both SIGNOFF OPEN. The CI runs of commits a712c87 and
+0b225c4 gave the same extracted figures to the digits shown. The L-match
+was retuned on the extracted input for the second set, so RFIN differs
+between the two. The model, logic and flow rows follow in a table of their
+own.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -64,8 +67,23 @@ logic bench around it and the flow are not built yet.
 | AMP minus VREF at rest (mV) | 10 | 0.92 / 1.08 | 0.99 / 1.12 | 1.24 / 1.41 |
 | supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 / 34.9 | 36.6 / 33.7 | 39.0 / 38.2 |
 | noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.94 / 0.94 | 0.86 / 0.86 | 1.06 / 1.06 |
-| wake code and one-bit flips on the model | 0 | not built | | |
-| model against transistors (dB) | 1 | not built | | |
+
+The model rows come from the model bench (`bench/model.tcl`) at each corner,
+which simulates the blocks with the core extracted, takes the model's
+parameters from those runs and then runs the model with the correlator in
+Icarus. The logic and flow rows have no corner. All are from the CI run of
+commit 0b225c4.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| wake code and its eight one-bit flips at -45 dBm, trials in error (model) | 0 | 0 | 0 | 0 |
+| model against the extracted transistors, AMP for a -45 dBm bit (dB) | 1 | 0.34 | 0.28 | 0.32 |
+| sensitivity, lowest level that wakes in every trial (dBm, model, stretch) | -50 | -50 | -52 | -50 |
+| correlator bench around the model, failed checks | 0 | 0 | | |
+| outputs unknown after reset in Icarus | 0 | 0 | | |
+| worst setup slack of the routed correlator, slow and fast, 5% derate (ns) | 0 min | 998.75 | | |
+| worst hold slack of the routed correlator (ns) | 0 min | 0.117 | | |
+| detailed-route violations | 0 | 0 | | |
 
 The current is 2.09 uA from the cell and 0.51 uA from VDDL (extracted). A
 first sign-off run of commit 6ed41f3, with the L-match of the schematic,
@@ -89,6 +107,11 @@ burst (schematic / extracted, same runs).
 | AMP above rest (mV) | 24.0 / 23.4 | 27.5 / 26.8 | 19.0 / 18.6 |
 | READY after the start of the supply ramp (us, powerup bench) | 112 / 112 | 196 / 195 | 60 / 60 |
 
+The burst bench integrates with gear at reltol 1e-3, which damps the
+L-match's resonance, so these levels read low. The model bench's
+trapezoidal runs of the detector and stage at tt read RFIN 24.8 mV and AMP
+28.5 mV for the same burst (failure note on gear damping the L-match).
+
 The drawn blocks have their own analog configurations, each SIGNOFF PASS
 with DRC and LVS clean and its rows met on the extracted layout. These
 figures come from `signoff run signoff/dw_detector.toml` and the other two
@@ -103,24 +126,31 @@ extracts in about a second.
 | each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 0 and 4.50 | | |
 | each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
 
-The whole CI, `.ci/run` in a fresh clone of commit cc75b78 with an empty
-HOME, took 735 s of wall-clock on 8 cores, the sign-off of the four
-configurations 731 s of it. The longest benches were the burst bench, 467,
-693 and 460 s at tt, slow_cold and fast_hot with the trim search and the
-other benches sharing the cores (spans of its run folders), and the trim
-bench's 20 samples, 72 to 97 s each and 451 s in all. A separate
-`signoff sim signoff/dogwatch.toml burst --corner tt` of commit 34f767a's
-deck took 455 s with the core extracted.
+The whole CI, `.ci/run` in a fresh clone of commit 0b225c4 with an empty
+HOME, took 1380 s of wall-clock on 8 cores, the sign-off of the four
+configurations 1372 s of it, against the specification's 30 minutes.
+The longest benches were the burst bench (432, 663, 435 s at tt, slow_cold and
+fast_hot, spans of its run folders with the trim search and the other
+benches sharing the cores), the trim bench's 20 samples (73 to 85 s each) and the
+model bench (319, 371, 316 s), which the replica fault runs again at each
+corner. The flow took 89 s.
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
 AMP stood 100, 52 and 121 mV below VREF before the code at tt, slow_cold
 and fast_hot. Scratch runs of a 10 us overload at tt showed that shift to
 be the integration's charge error, 11.5 mV at reltol 1e-3, 1.3 mV at 1e-4
-and 0.01 mV at 1e-5 (`doc/failures/overload-chain-tolerance.rst`). The
+and 0.01 mV at 1e-5 (failure note on charge drift under a strong carrier). The
 target now runs at 1e-5, about 8 hours of one core a corner, and whether
 the chain wakes after an overload is not recorded yet (pending row
-`overload-chain`). The stage-level overload row above is met.
+`overload-chain`). Two cheaper settings were tried on the 10 us case at tt
+with the core extracted: trapezoidal integration at 1e-4 left a 2.56 mV
+shift and gear at 1e-4 1.20 mV, so neither replaces 1e-5. The stage-level
+overload row above is met. A chain run of the burst bench's deck at
+-20 dBm and reltol 1e-4 (tt, core extracted, trim code 16) decided bits 1
+then 0 correctly, with AMP at the rail, 1.90 V above rest, and RX_N
+released 5.4 us after the carrier (failure note on the model's release
+after a strong bit).
 
 `make crossings JOBS=4` ran the startup, input, settle, loop, threshold,
 ripple and burst benches at the four corner crossings on commit 3356699, and
@@ -136,9 +166,11 @@ make test       # tcltest suites and the correlator's Icarus benches
 ```
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's
-Python module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/dogwatch.toml` runs every bench
+machines, together with ngspice 45, Icarus Verilog, Yosys, Magic, KLayout
+with its Python module (`$PYTHON_EXE`, else `python3`), OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tcllib, and the IHP SG13G2 kit
+under `$PDK_ROOT`. `make plots` also needs gnuplot (Debian's gnuplot-nox),
+which CI does not run. `signoff run signoff/dogwatch.toml` runs every bench
 at the three corners and the mismatch samples, and holds each figure to its
 limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every miss is listed in `signoff/pending`, which also
@@ -153,6 +185,10 @@ lists every part of the specification that is not built yet.
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
 | `make crossings JOBS=4` | the shortest benches at the four corner crossings, outside CI (29 min with 4 jobs); writes `doc/crossings.rst` |
+| `make sim BENCH=model CORNER=slow_cold` | the model bench at one corner: block runs, the model's parameters, then wake codes, sensitivity and agreement (about 5 minutes of one core) |
+| `make sim BENCH=logic` | the correlator's bench around the model and its reset test in Icarus (seconds) |
+| `make sim BENCH=flow` | the correlator through OpenROAD-flow-scripts on ihp-sg13g2 with `flow/run.tcl` (about 1.5 minutes) |
+| `make plots RUN=DIR NAME="..."` | the datasheet's plots in `doc/plots/` from a finished sign-off run in the checkout DIR |
 | `make overload-chain CORNER=tt` | -20 dBm for 80 us, then the wake code at -45 dBm 0.5 ms later, whole chain, outside CI (about 8 hours of one core at reltol 1e-5, estimated) |
 | `tclsh design/ota_sizing.tcl` | gm/ID tables and the amplifier's sizing (about 95 s) |
 | `bash .ci/run` | what CI runs |
@@ -182,7 +218,7 @@ lists every part of the specification that is not built yet.
 | dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2268 |
 | dw_threshold | `cells/dw_threshold.spice` | 0.20 uA | not drawn | |
 | dw_comparator | `cells/dw_comparator.spice` | 0.16 uA | not drawn | |
-| dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle | not placed | |
+| dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle | routed by `flow/run.tcl`, GDS in the run folder | 2947 of cells |
 
 `cells/dw_analog.spice` joins the analog cells with estimated wire loads
 on the nets that reach a block not drawn yet (AMP, VTH, VREF, BN, BP);
@@ -195,9 +231,10 @@ the ripple repair, whose I_u is taken from the sizing and was not run on
 its own; the current bench gives 2.60 uA at tt for the whole chain with the
 core extracted. The areas are signoff's figures of the drawn cells. The
 production trim is `trim/trim.tcl`, and its trials in simulation are
-`trim/sim.tcl`. The design review and its coverage are in
-`doc/design_review.rst`, and each design failure met so far has a note in
-`doc/failures/`.
+`trim/sim.tcl`. The datasheet is `doc/datasheet.rst`, with its plots in
+`doc/plots/` made by `make plots` from the CI run of commit 0b225c4. The
+design review and its coverage are in `doc/design_review.rst`, and each
+design failure met so far has a note in `doc/failures/`.
 
 The drawn blocks, from their GDS (`make pictures`):
 
@@ -260,3 +297,88 @@ code lowers it by 1.6 mV. The production trim holds the part at 27 C and
 2.8 V, applies the step that a threshold-level burst makes at the amplifier
 input plus half a code step, and searches for the lowest code that trips,
 in at most six trials.
+
+## Model
+
+`model/dw_chain.sv` is a real-number model of the chain from the RF source
+to RX_N. The detector gives DETP minus DETN as k A^2 / sqrt(1 + (A/A_k)^2)
+for a carrier peak A at RFIN, behind a single pole. The stage amplifies the
+detector's output less its high-pass baseline, settles with one time
+constant, slews at its own rates and clips at its swing. The comparator
+trips at VTH above rest with its hysteresis and delays, and sees the supply
+ripple through the supply rejection and the noise at AMP, a seeded sequence
+scaled to the `.noise` estimate. Its defaults are the model bench's figures
+at tt, so the correlator bench can use it as it is.
+
+The model bench (`bench/model.tcl`) takes every parameter from simulations
+that it runs at its own corner with the core extracted: a detector sweep
+from -51 to -27 dBm with short carriers through the source and the L-match,
+steps of 2.5 mV and 0.25 V at DETP through the detector's output resistance,
+a ramp across the trip point after the production trim, two 2 ms runs for
+the high-pass corner, the supply rejection at 100 kHz and the noise bench.
+It then runs the code 0xB5 and its eight one-bit flips at three clock
+phases and four noise seeds, the sensitivity sweep from -60 dBm in 1 dB
+steps, and a -45 dBm single bit, which it compares with its own transistor
+run of the same bit. The carrier decks use trapezoidal integration,
+because gear damps the L-match's resonance (failure note on gear damping
+the L-match). At tt the high-pass corner lies below what a 2 ms run
+resolves, and the model takes the bound.
+The model leaves out the pseudo-resistors' fast recovery after a strong
+carrier (failure note on the model's baseline after strong bursts).
+
+| Parameter (model bench, CI of 0b225c4) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code | 16 | 16 | 16 |
+| RFIN over the source's open-circuit peak | 6.976 | 7.007 | 6.924 |
+| detector gain k (1/V) | 4.889 | 5.527 | 3.946 |
+| detector knee (mV) | 117.6 | 105.9 | 141.0 |
+| detector output pole (ns) | 130 | 186 | 85 |
+| stage gain | 10.05 | 10.03 | 9.97 |
+| settling time constant, up / down (us) | 0.574 / 0.565 | 0.804 / 0.791 | 0.368 / 0.380 |
+| slew rate, up / down (V/us) | 0.61 / 2.13 | 0.31 / 0.96 | 1.37 / 3.44 |
+| swing of AMP above rest (mV) | 1900 | 1074 | 1909 |
+| high-pass corner (Hz) | below 0.0808 | 0.154 | 4.38 |
+| rising trip point above rest (mV) | 6.70 | 6.78 | 6.75 |
+| hysteresis (mV) | 3.01 | 2.62 | 3.80 |
+| comparator delay, rise / fall (us) | 0.44 / 1.08 | 0.53 / 1.45 | 0.31 / 0.68 |
+| supply rejection at 100 kHz (dB) | 34.5 | 33.2 | 37.8 |
+| noise at AMP, a .noise estimate (mV rms) | 0.94 | 0.86 | 1.06 |
+| AMP for a -45 dBm bit, transistors / model (mV) | 28.5 / 29.6 | 32.5 / 33.5 | 22.6 / 23.5 |
+
+## Correlator and its flow
+
+`bench/logic.tcl` compiles the correlator's own benches in signoff's run
+folder. The main bench drives RX_N from the chain model (at -45 and
+-20 dBm) and checks the wake code, other codes, each one-bit flip, ten
+clock phases, a final 1 stretched into the next code, long idle periods
+with the clock gated, and a reset in the middle of a frame. The majority
+and arming checks drive RX_N directly, because they need exact sample
+counts. The reset bench fails on any X or Z output after reset.
+`make test` runs the same benches with RX_N driven directly.
+
+`flow/run.tcl` runs OpenROAD-flow-scripts on dw_correlator for ihp-sg13g2
+with `flow/config.mk` and `flow/dw_correlator.sdc`: the slow and fast
+Liberty corners, a 5% derate early and late, the 800 kHz clock, a 150 um
+die with a 110 um core, fill cells without decaps, one thread and OR_SEED
+1. The library clock gate sg13g2_lgcp_1 is on the platform's do-not-use
+list, so the bench fails when it is missing from the routed netlist. The
+slacks and the route violations are read from the flow's own metrics. In
+the CI run of 0b225c4 the routed correlator held 194 standard cells
+(26 flip-flops and the clock gate among them) in 2947 um^2, besides the
+fill cells. Setup slack is set by the SDC's input and output delays of 20%
+of the period. The flow's power report, at OpenSTA's default activity with
+the clock ungated, gives 3.3 uW, an upper bound for a correlator in a
+frame. The current bench simulates the idle correlator on transistors.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project
+and runs the named row there at every corner. Results from the CI run of
+0b225c4.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/startup_gate_to_drain.patch` | the start-up device's gate on its own drain in dw_reference | `startup`: the reference never starts, no settling time at any corner |
+| `tests/faults/replica_cap.patch` | the replica arm's gate capacitor XCR with its lower plate on the signal gate, in the schematic and drawn alike (LVS matches) | `wake_code`: the right code never wakes, 12 trials in error at each corner |
+| `tests/faults/detector_tie_far.patch` | the detector's transistor-row ties drawn 41 um away | `lu_b` in `signoff/dw_detector.toml` |
+| `tests/faults/majority_4.patch` | a bit decided 1 on 4 carrier samples of 8 | `logic_bench`: 34 failed checks |
