@@ -34,7 +34,7 @@ XCFP INP VREF cap_cmim w=5u l=5u
 * A middle node between two such diodes has no DC path besides subthreshold
 * leakage, and the operating point fails on it at ss 0 C.
 XRN INN AMP AMP AMP sg13_hv_pmos w=0.3u l=10u
-XRP VREF INP INP INP sg13_hv_pmos w=0.3u l=10u
+XRP VREF INP INP VREF sg13_hv_pmos w=0.3u l=10u
 
 * hold switches, on while READY is low
 * One 0.3/2 um pMOS a side. With AMP at the rail a 0.45 um switch sees no
