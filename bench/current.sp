@@ -33,6 +33,11 @@ xcorr clk rst_n rx_n vddl 0 vddl vddl 0 vddl 0 vddl wake strobe
 .options klu method=trap gmin=1e-11 reltol=1e-3
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xa.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save i(vbat) i(vddl) v(wake)
 * READY, released at t = 0, is within 1% of VBAT by about 20 us
 tran 10n 30u

@@ -1,5 +1,6 @@
 feedback: closed-loop gain and input balance that the capacitor array sets
 .include ../cells/dw_feedback.spice
+.include ../cells/dw_junctions.spice
 .param vdd=2.8
 
 * DC levels of the running stage, READY high so the hold switches are off
@@ -8,7 +9,8 @@ vdn detn 0 dc 0.6 ac 1
 vamp amp 0 dc 1.1 ac 0
 vvref vref 0 dc 1.1 ac 0
 vready ready 0 {vdd}
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
+xj inp inn amp vref dw_junctions
 
 * DC paths that the running loop gives INN and INP; with the pseudo-resistors
 * alone gmin sets their operating point 0.4 V low, where XRP conducts. Their
@@ -18,6 +20,11 @@ raidn inn amp 1g noisy=0
 raidp inp vref 1g noisy=0
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save v(inp) v(inn)
 
 * each input node's share of its DETx drive with AMP and VREF at AC ground,

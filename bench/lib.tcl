@@ -56,9 +56,64 @@ proc bench::header {args} {
     return [join $lines \n]\n
 }
 
+# the deck and every project file that it includes, as one text
+proc bench::deck_text {deck {seen {}}} {
+    set text [slurp $deck]
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.include\s+"?([^"\s]+)"?} $text] {
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join [file dirname $deck] $path]
+        }
+        set path [file normalize $path]
+        if {[string match "*/libs.tech/*" $path] || $path in $seen} {
+            continue
+        }
+        lappend seen $path
+        append text \n [deck_text $path $seen]
+    }
+    return $text
+}
+
+# A deck that holds dw_feedback must also hold the junctions on INP and INN
+# (dw_junctions, from the kit's dpantenna at the drawn size) and a gmin far
+# below their leakage. Returns what is missing, one message an item.
+proc bench::junction_faults {text} {
+    if {![regexp -nocase -line {^\s*x\S*\s.*\sdw_feedback\s*$} $text]} {
+        return {}
+    }
+    set faults {}
+    if {![regexp -nocase -line {^\s*x\S*\s.*\sdw_junctions\s*$} $text]} {
+        lappend faults "no instance of dw_junctions beside dw_feedback"
+    }
+    if {![regexp -nocase {\n\s*\.subckt\s+dw_junctions\s[^\n]*\n(.*?)\n\s*\.ends} "\n$text" -> body]} {
+        lappend faults "no definition of dw_junctions"
+    } elseif {![regexp -nocase -line {^\s*x\S*\s.*\sdpantenna(\s|$)} $body]} {
+        lappend faults "no junction model (dpantenna) in dw_junctions"
+    } else {
+        foreach line [regexp -all -inline -nocase -line {^\s*x\S*\s.*\sdpantenna(?:\s.*)?$} $body] {
+            if {![regexp -nocase {\sl\s*=\s*\S} $line] || ![regexp -nocase {\sw\s*=\s*\S} $line]} {
+                lappend faults "no drawn area (l and w) on '[string trim $line]'"
+            }
+        }
+    }
+    set gmin {}
+    foreach {- value} [regexp -all -inline -nocase -line {^\s*\.options?\s.*\mgmin\s*=\s*(\S+)} $text] {
+        set gmin $value
+    }
+    if {$gmin eq ""} {
+        lappend faults "no gmin setting"
+    } elseif {![string is double -strict $gmin] || $gmin > 1e-15} {
+        lappend faults "gmin = $gmin, not far below the junctions' leakage (1e-15 at most)"
+    }
+    return $faults
+}
+
 # one ngspice run of a deck; any error line, a missing log or no analysis
 # fails
 proc bench::run_deck {deck} {
+    set faults [junction_faults [deck_text $deck]]
+    if {[llength $faults]} {
+        error "bench: $deck: [join $faults {; }]"
+    }
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         if {![file exists $log]} {

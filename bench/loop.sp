@@ -1,13 +1,15 @@
 loop: baseband stage loop gain by Tian's double injection at the amplifier output
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
+.include ../cells/dw_junctions.spice
 .include ../cells/dw_ota.spice
 .param vdd=2.8 vlogic=1.2
 .param vdet=0.6
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
+xj inp inn amp vref dw_junctions
 xota vbat 0 inp inn ampo bn bp dw_ota
 
 * probe between the amplifier output and the rest of the loop
@@ -43,6 +45,11 @@ xcl amp 0 cap_cmim w=4.42u l=4.42u
 .ic v(ready)=0
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save v(amp) v(vref) v(ready) i(vprobe)
 
 * state that the stage reaches by itself after READY

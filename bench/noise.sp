@@ -1,13 +1,15 @@
 noise: output noise of the baseband stage, a .noise estimate from 20 Hz to 10 MHz
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
+.include ../cells/dw_junctions.spice
 .include ../cells/dw_ota.spice
 .param vdd=2.8 vlogic=1.2
 .param vdet=0.6
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
+xj inp inn amp vref dw_junctions
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * noiseless DC paths across the pseudo-resistors, which pass femtoamperes.
@@ -34,6 +36,11 @@ xcl amp 0 cap_cmim w=4.42u l=4.42u
 .ic v(ready)=0
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 * READY must be high at the operating point, or the hold switches short the
 * stage; bench/settled_op.tcl fails the run when it is not
 op

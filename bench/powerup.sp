@@ -34,6 +34,11 @@ aout [d_wake d_strobe d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 + [wake_out strobe_out b7 b6 b5 b4 b3 b2 b1 b0] to_number
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xa.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save v(wake_out) v(strobe_out) v(rx_n) v(vddl) v(xa.ready) v(xa.amp) v(xa.vref)
 * 50 ns maximum step: with the step left free, the late-VDDL deck stopped on
 * "timestep too small" as VDDL ramped through the comparator's output stage

@@ -21,6 +21,11 @@ xa vbat 0 vddl rfin t0 t1 t2 t3 t4 rx_n dw_analog
 * a transient, since the operating point needs READY held low, and an AC
 * analysis would then see the stage shorted by its hold switches
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xa.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save v(xa.amp) v(xa.vth) v(vbat)
 tran 20n 70u
 let error = v(xa.amp) - v(xa.vth)

@@ -1,6 +1,7 @@
 settle: baseband stage steps of 20 mV at DETP through the detector's output resistance
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
+.include ../cells/dw_junctions.spice
 .include ../cells/dw_ota.spice
 .include ../cells/dw_comparator.spice
 .param vdd=2.8 vlogic=1.2
@@ -8,7 +9,8 @@ settle: baseband stage steps of 20 mV at DETP through the detector's output resi
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
+xj inp inn amp vref dw_junctions
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * READY and the comparator's latch are held for the operating point and
@@ -29,6 +31,11 @@ vddl vddl 0 {vlogic}
 xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator
 
 .control
+* the junctions on INP and INN and their gmin; a deck without them stops here
+let junction_gmin = $gmin
+let junction_area_um2 = @d.xj.xdrp.d1[area]
+print junction_gmin junction_area_um2
+
 save v(amp) v(vref)
 tran 10n 80u 0 20n
 

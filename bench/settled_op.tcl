@@ -40,8 +40,12 @@ foreach line [lrange $lines 1 end] {
     }
     if {$part eq "circuit"} {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-            if {![regexp {^\.\./cells/dw_\w+\.spice$} $path]} {
-                error "settled_op: $source includes $path, which is not one of the cells"
+            if {![regexp {^\.\./cells/(dw_\w+)\.spice$} $path -> cell]} {
+                error "settled_op: $source includes $path, which is not one of the cells or their junctions"
+            }
+            # the cells come from signoff's netlist, the junctions from cells/
+            if {$cell eq "dw_junctions"} {
+                append circuit ".include [file normalize [file join [file dirname $source] $path]]\n"
             }
             continue
         }

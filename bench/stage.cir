@@ -1,10 +1,13 @@
 * stage, threshold and comparator, driven as the detector drives them
 * params: vdet rdet trim0..trim4
 
+.include ../cells/dw_junctions.spice
+
 vbat vbat 0 {vdd}
 vddl vddl 0 {vlogic}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
+xj inp inn amp vref dw_junctions
 xota vbat 0 inp inn amp bn bp dw_ota
 xth vbat 0 vddl bp vref t0 t1 t2 t3 t4 vth dw_threshold
 xcmp vbat vddl 0 bn amp vth ready rx_n dw_comparator

@@ -1,5 +1,5 @@
 * dw_feedback
-.subckt dw_feedback DETP DETN INP INN AMP VREF READY
+.subckt dw_feedback DETP DETN INP INN AMP VREF READY VSS
 
 * unit capacitor 5 x 5 um, 38.3 fF
 * input capacitors, ten units a side
@@ -28,13 +28,27 @@ XCP9 DETP INP cap_cmim w=5u l=5u
 XCFN INN AMP cap_cmim w=5u l=5u
 XCFP INP VREF cap_cmim w=5u l=5u
 
-* pseudo-resistors, one diode-connected pMOS a side, gate and well on the
-* node that a strong carrier drives up (AMP, INP), so that each stays off
-* while the stage is in overload and Cf and the INP side keep their charge.
-* A middle node between two such diodes has no DC path besides subthreshold
-* leakage, and the operating point fails on it at ss 0 C.
+* pseudo-resistors, one diode-connected pMOS a side, gate on the node that
+* a strong carrier drives up (AMP, INP), so that each stays off while the
+* stage is in overload and Cf and the INP side keep their charge. A middle
+* node between two such diodes has no DC path besides subthreshold leakage,
+* and the operating point fails on it at ss 0 C.
+* XRP's n-well is on VREF. On INP its junction to the substrate leaked more
+* than XRP passes at 70 C and pulled AMP tens of mV down. On VBAT its p+
+* source on INP would leak into INP at 1.9 V of reverse bias, and on AMP it
+* would feed AMP into the non-inverting side. On VREF the p+ source is at
+* zero bias at rest and forward only while INP is above VREF.
 XRN INN AMP AMP AMP sg13_hv_pmos w=0.3u l=10u
 XRP VREF INP INP VREF sg13_hv_pmos w=0.3u l=10u
+
+* input limit
+* Sinks DETP's excess current into DETN once AMP is about 0.5 V above rest,
+* so a -20 dBm carrier leaves DETP minus DETN near 70 mV, AMP off its rail
+* and INP within 0.14 V of VREF. Its gate sits 0.35 to 0.44 V above its
+* source at rest (VREF over DETN), where at ff 70 C it conducts 0.4 nA at
+* 30 mV and takes 1.2% of the -45 dBm signal. A wider device limits lower
+* but takes more (2.5% at 2/1 um) and gains under 0.1 us of release.
+XML DETP AMP DETN VSS sg13_hv_nmos w=1u l=2u
 
 * hold switches, on while READY is low
 * One 0.3/2 um pMOS a side. With AMP at the rail a 0.45 um switch sees no

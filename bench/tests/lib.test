@@ -102,4 +102,37 @@ test raw-3 {a file that is not a raw file fails with its name} -body {
     bench::raw_last [file join $cases garbled.data]
 } -returnCodes error -match glob -result {bench: cannot read the variables of *garbled.data}
 
+test junctions-1 {a stage deck with its junctions and gmin passes, includes followed} -body {
+    bench::junction_faults [bench::deck_text [file join $cases junctions_good.sp]]
+} -result {}
+
+test junctions-2 {a deck without dw_feedback needs none} -body {
+    bench::junction_faults "* ota alone\nxota vbat 0 inp inn amp bn bp dw_ota\n"
+} -result {}
+
+test junctions-3 {dw_feedback without its junctions names them} -body {
+    bench::junction_faults [bench::deck_text [file join $cases junctions_absent.sp]]
+} -result {{no instance of dw_junctions beside dw_feedback} {no definition of dw_junctions}}
+
+test junctions-4 {a junction without its drawn size is named} -body {
+    bench::junction_faults [bench::deck_text [file join $cases junctions_no_area.sp]]
+} -match glob -result {{no drawn area (l and w) on 'XDRN INN AMP dpantenna'}}
+
+test junctions-5 {ngspice's own gmin is refused} -body {
+    bench::junction_faults [bench::deck_text [file join $cases junctions_no_gmin.sp]]
+} -result {{no gmin setting}}
+
+test junctions-6 {a diode other than the kit's, and a gmin of 1 pS, are both named} -body {
+    bench::junction_faults [bench::deck_text [file join $cases junctions_no_model.sp]]
+} -result {{no junction model (dpantenna) in dw_junctions} {gmin = 1e-12, not far below the junctions' leakage (1e-15 at most)}}
+
+test junctions-7 {run_deck refuses such a deck before ngspice runs} -body {
+    bench::run_deck [file join $cases junctions_absent.sp]
+} -returnCodes error -match glob -result {bench: *junctions_absent.sp: no instance of dw_junctions*}
+
+test junctions-8 {the cell file of the project holds the junctions and gmin} -body {
+    set text [bench::slurp [file join $bench::root cells dw_junctions.spice]]
+    bench::junction_faults "xfb detp detn inp inn amp vref ready 0 dw_feedback\nxj inp inn amp vref dw_junctions\n$text"
+} -result {}
+
 cleanupTests

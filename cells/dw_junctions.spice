@@ -1,0 +1,21 @@
+* dw_junctions
+* p+ diffusions on INP and INN, 0.34 x 0.3 um each as drawn (0.102 um^2,
+* 1.28 um), in the n-well of the device that holds them. Neither PSP's own
+* juncap nor Magic's extraction leaks as the silicon does, so every bench of
+* dw_feedback adds these from the kit's p+ to n-well diode (dpantenna).
+.subckt dw_junctions INP INN AMP VREF
+
+* XRP source and XSP drain, wells on VREF
+XDRP INP VREF dpantenna l=0.34u w=0.3u
+XDSP INP VREF dpantenna l=0.34u w=0.3u
+
+* XRN and XSN drains, wells on AMP
+XDRN INN AMP dpantenna l=0.34u w=0.3u
+XDSN INN AMP dpantenna l=0.34u w=0.3u
+.ends dw_junctions
+
+* ngspice puts gmin across every diode, and its default of 1 pS would pass
+* 1 pA at 1 V, far above these junctions and the pseudo-resistors. 1e-18 S
+* passes 1 aA at 1 V, a hundred times below the 0.1 fA that moves INP by
+* 0.1 mV.
+.options gmin=1e-18
