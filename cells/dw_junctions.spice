@@ -3,6 +3,8 @@
 * 1.28 um), in the n-well of the device that holds them. Neither PSP's own
 * juncap nor Magic's extraction leaks as the silicon does, so every bench of
 * dw_feedback adds these from the kit's p+ to n-well diode (dpantenna).
+* Their capacitance (0.26 fF a node) repeats that of the juncap, and beside
+* Cf it lowers the stage's gain by about 0.7%.
 .subckt dw_junctions INP INN AMP VREF
 
 * XRP source and XSP drain, wells on VREF
