@@ -79,7 +79,9 @@ holds DETP minus DETN at 71 mV at slow_cold and 69 mV at fast_hot, INP
 rest its gate is 0.35 to 0.44 V above its source.
 
 The release bench's -45 dBm step gave these gains from DETP minus DETN to
-AMP at fast_hot, where the limit conducts most at rest:
+AMP. At tt and slow_cold the 1/2 um limit left the gain unchanged to four
+digits (9.932 and 9.870 against 9.933 and 9.870 without it), and at
+fast_hot, where the limit conducts most at rest, it cost 1.2%:
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +91,7 @@ AMP at fast_hot, where the limit conducts most at rest:
      - Strong-step lengthening at slow_cold (us)
    * - none
      - 9.867
-     - not run
+     - 4.86
    * - 1/2 um nMOS
      - 9.747
      - 3.64
