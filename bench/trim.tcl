@@ -15,3 +15,9 @@ puts "trim_code = $code"
 puts "trip_mv = $trip"
 puts "trip_error_mv = [expr {abs($trip - $trim::target_mv)}]"
 puts "untrimmed_trip_mv = $untrimmed"
+
+# trip error in use, signed error after trim plus this sample's hold shift
+set shift [trim::sim_hold_shift_mv $code]
+puts "hold_shift_signed_mv = $shift"
+puts "trip_error_signed_mv = [expr {$trip - $trim::target_mv}]"
+puts "trip_error_in_use_mv = [expr {abs([trim::in_use_error_mv $trip $shift])}]"

@@ -9,11 +9,12 @@ namespace eval trim {
     variable vdet 0.5
     variable settle 10e-6
     variable window 20e-6
+    variable shift_time 20e-6
 }
 
 # the deck for one run of the stage at 27 C and 2.8 V; drive is the wave at
 # DETP as time and volts above vdet pairs, held after its last point
-proc trim::stage_deck {name code drive stop {step_max ""}} {
+proc trim::stage_deck {name code drive stop {step_max ""} {extra ""} {probes "v(amp) v(rx_n)"}} {
     variable rdet
     variable vdet
     set folder [bench::env SIGNOFF_DIR]
@@ -30,13 +31,20 @@ proc trim::stage_deck {name code drive stop {step_max ""}} {
     append text "vdp sp 0 pwl($points)\n"
     append text ".include [file join $bench::root bench stage.cir]\n"
     append text [bench::held_latches ""]
+
+    # The held READY drags VBF, the reservoir of READY's last stage, to
+    # ground in the operating point, and READY then rises over about 4 us
+    # at t = 0. VBF starts charged, as after a power-up, so that READY
+    # opens the hold switches with its own 2 ns edge.
+    append text ".ic v(xref.vbf)={vdd}\n"
+    append text $extra
     append text ".control\n"
     if {$step_max eq ""} {
         append text "tran 20n $stop\n"
     } else {
         append text "tran 20n $stop 0 $step_max\n"
     }
-    append text "wrdata [file join $folder $name.data] v(amp) v(rx_n)\n"
+    append text "wrdata [file join $folder $name.data] $probes\n"
     append text ".endc\n.end\n"
     bench::spit $deck $text
     return $deck
@@ -105,4 +113,25 @@ proc trim::sim_trip_mv {code low_mv high_mv ramp} {
     run_stage $name $code $drive [expr {$start + $ramp}]
     lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
     return [trip_point_mv $amp $rx 1.2 $settle $start]
+}
+
+# signed hold shift of this sample at a code, in mV: AMP minus VREF
+# shift_time after READY rises, against a run with READY held low. The
+# held run ties R1, the first stage of READY's buffer, to ground through
+# 10 ohm, and the released run carries the same resistor at 1e15 ohm, so
+# that both decks list the same devices and draw the same mismatch.
+proc trim::sim_hold_shift_mv {code} {
+    variable shift_time
+    set folder [bench::env SIGNOFF_DIR]
+    set waves {}
+    foreach {name ohms} {hold_released 1e15 hold_held 10} {
+        set deck [stage_deck $name $code {} $shift_time "" "rhold xref.r1 0 $ohms\n" "v(amp) v(vref)"]
+        bench::ngspice $deck
+        set difference {}
+        foreach {time amp - vref} [read_wave [file join $folder $name.data] 4] {
+            lappend difference $time [expr {$amp - $vref}]
+        }
+        lappend waves $difference
+    }
+    hold_shift_mv {*}$waves $shift_time
 }
