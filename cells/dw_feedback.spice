@@ -37,17 +37,24 @@ XRN INN AMP AMP AMP sg13_hv_pmos w=0.3u l=10u
 XRP VREF INP INP VREF sg13_hv_pmos w=0.3u l=10u
 
 * hold switches, on while READY is low
-* One 0.3/2 um pMOS a side. With AMP at the rail a 0.45 um switch sees no
-* gate drive and leaks 6 pA out of INN at 70 C, which moved the charge on Cf
-* by over 10 mV in an 80 us overload; at 2 um the overload row gives 0.97 mV
-* at fast_hot. The length also cuts the shift that opening them leaves at
-* AMP (0.17 mV at fast_hot with 1 um pairs, 0.14 with 2 um). Pairs in series
-* were tried:
-* their floating middle node made the held operating point of the trim
-* trials fail at about one code in ten.
-* Wells on AMP and VREF, the nodes that hold them; READY's edge reaches AMP
-* through their gate-to-well capacitance, so READY rises from a filtered
-* VBAT in dw_reference.
-XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=2u
+* wells on AMP and VREF, the nodes that hold them, so that no junction sits
+* on INN or INP. At 1 um the leak from AMP at the rail into INN during an
+* overload added 1.1 mV to the overload error at fast_hot, and 13 mV at 0.45 um.
+XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=2u $ narrowest, least charge for the length
 XSP INP READY VREF VREF sg13_hv_pmos w=0.3u l=2u
+
+* load on AMP
+* READY's edge reaches AMP through XSN's gate over its well while XSN is
+* still closing, and the charge that this drives into INN stays there. Three
+* units to VREF cut that kick at fast_hot from 44 to 17 mV, and the hold
+* shift from -0.139 to 0.005 mV. Bottom plates on VREF.
+XCA0 AMP VREF cap_cmim w=5u l=5u
+XCA1 AMP VREF cap_cmim w=5u l=5u
+XCA2 AMP VREF cap_cmim w=5u l=5u
+
+* gate load on INN equal to XRP's on INP
+* Each switch leaves about 0.5 fC on its input node as READY rises, and AMP
+* moves by the difference of the two nodes' steps, so INN and INP must carry
+* the same capacitance. XRP's gate over its well adds about 3% to INP.
+XDN VREF INN VREF VREF sg13_hv_pmos w=0.3u l=10u $ a copy of XRP
 .ends dw_feedback

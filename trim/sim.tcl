@@ -125,7 +125,7 @@ proc trim::sim_hold_shift_mv {code} {
     set folder [bench::env SIGNOFF_DIR]
     set waves {}
     foreach {name ohms} {hold_released 1e15 hold_held 10} {
-        set deck [stage_deck $name $code {} $shift_time "" "rhold xref.r1 0 $ohms\n" "v(amp) v(vref)"]
+        set deck [stage_deck $name $code [list $shift_time 0] $shift_time "" "rhold xref.r1 0 $ohms\n" "v(amp) v(vref)"]
         bench::ngspice $deck
         set difference {}
         foreach {time amp - vref} [read_wave [file join $folder $name.data] 4] {
