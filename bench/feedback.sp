@@ -8,7 +8,7 @@ vdn detn 0 dc 0.6 ac 1
 vamp amp 0 dc 1.1 ac 0
 vvref vref 0 dc 1.1 ac 0
 vready ready 0 {vdd}
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 
 * DC paths that the running loop gives INN and INP; with the pseudo-resistors
 * alone gmin sets their operating point 0.4 V low, where XRP conducts. Their

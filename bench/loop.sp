@@ -7,7 +7,7 @@ loop: baseband stage loop gain by Tian's double injection at the amplifier outpu
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 xota vbat 0 inp inn ampo bn bp dw_ota
 
 * probe between the amplifier output and the rest of the loop

@@ -555,7 +555,7 @@ proc model::rf_deck {name envelope stop saves stage} {
     append text "xref vbat 0 bn bp vref ready dw_reference\n"
     append text "xdet vbat 0 rfin bn detp detn dw_detector\n"
     if {$stage} {
-        append text "xfb detp detn inp inn amp vref ready dw_feedback\n"
+        append text "xfb detp detn inp inn amp vref ready 0 dw_feedback\n"
         append text "xota vbat 0 inp inn amp bn bp dw_ota\n"
         append text "xcmp vbat vddl 0 bn amp vref ready rx_n dw_comparator\n"
     } else {

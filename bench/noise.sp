@@ -7,7 +7,7 @@ noise: output noise of the baseband stage, a .noise estimate from 20 Hz to 10 MH
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * noiseless DC paths across the pseudo-resistors, which pass femtoamperes.

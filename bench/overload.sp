@@ -8,7 +8,7 @@ overload: 0.25 V for 80 us at DETP through the detector's output resistance, the
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * op with READY low and the comparator's latch held, released at t = 0

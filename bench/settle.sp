@@ -8,7 +8,7 @@ settle: baseband stage steps of 20 mV at DETP through the detector's output resi
 
 vbat vbat 0 {vdd}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * READY and the comparator's latch are held for the operating point and

@@ -4,7 +4,7 @@
 vbat vbat 0 {vdd}
 vddl vddl 0 {vlogic}
 xref vbat 0 bn bp vref ready dw_reference
-xfb detp detn inp inn amp vref ready dw_feedback
+xfb detp detn inp inn amp vref ready 0 dw_feedback
 xota vbat 0 inp inn amp bn bp dw_ota
 xth vbat 0 vddl bp vref t0 t1 t2 t3 t4 vth dw_threshold
 xcmp vbat vddl 0 bn amp vth ready rx_n dw_comparator

@@ -2,7 +2,7 @@
 .subckt dw_analog VBAT VSS VDDL RFIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RX_N
 XREF VBAT VSS BN BP VREF READY dw_reference
 XDET VBAT VSS RFIN BN DETP DETN dw_detector
-XFB DETP DETN INP INN AMP VREF READY dw_feedback
+XFB DETP DETN INP INN AMP VREF READY VSS dw_feedback
 XOTA VBAT VSS INP INN AMP BN BP dw_ota
 XTH VBAT VSS VDDL BP VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTH dw_threshold
 XCMP VBAT VDDL VSS BN AMP VTH READY RX_N dw_comparator

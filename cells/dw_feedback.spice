@@ -1,5 +1,5 @@
 * dw_feedback
-.subckt dw_feedback DETP DETN INP INN AMP VREF READY
+.subckt dw_feedback DETP DETN INP INN AMP VREF READY VSS
 
 * unit capacitor 5 x 5 um, 38.3 fF
 * input capacitors, ten units a side
@@ -46,11 +46,12 @@ XSP INP READY VREF VREF sg13_hv_pmos w=0.3u l=2u
 * load on AMP
 * READY's edge reaches AMP through XSN's gate over its well while XSN is
 * still closing, and the charge that this drives into INN stays there. Three
-* units to VREF cut that kick at fast_hot from 44 to 17 mV, and the hold
-* shift from -0.139 to 0.005 mV. Bottom plates on VREF.
-XCA0 AMP VREF cap_cmim w=5u l=5u
-XCA1 AMP VREF cap_cmim w=5u l=5u
-XCA2 AMP VREF cap_cmim w=5u l=5u
+* units to VSS cut that kick at fast_hot from 44 to about 17 mV, and the shift
+* from -0.139 to 0.005 mV. Returned to VREF, they moved VREF with AMP
+* in an overload and the overload bench stopped on its time step.
+XCA0 AMP VSS cap_cmim w=5u l=5u
+XCA1 AMP VSS cap_cmim w=5u l=5u
+XCA2 AMP VSS cap_cmim w=5u l=5u
 
 * gate load on INN equal to XRP's on INP
 * Each switch leaves about 0.5 fC on its input node as READY rises, and AMP

@@ -45,13 +45,18 @@ into INN while XSN is still closing, and INP receives nothing like it. A
 capacitor from AMP to ground in the same scratch deck took the shift to
 -0.055 mV at 38 fF and to 0.001 mV at 100 fF.
 
-dw_feedback now holds three more unit capacitors from AMP to VREF
-(115 fF), which cut the kick to 17 mV. The hold shift is then 0.002 mV at
-fast_hot in ``powerup_trimmed``, and 0.081 / 0.080 mV with 1 aF on INN or
-INP in ``powerup_coupled`` (both schematic). The extra load did not slow
-the stage: the settle bench gives 3.89 us at slow_cold against 4.26 us
-without it, and 1.66 us at fast_hot, and the loop bench 92.0 degrees of
-phase margin at slow_cold (all schematic).
+Three unit capacitors from AMP to VREF (115 fF) cut the kick to 17 mV and
+the shift at fast_hot to 0.002 mV, but VREF then followed AMP through them:
+the overload bench at fast_hot, where AMP falls 1.9 V from the rail, stopped
+on "timestep too small" at node BN 5 us after the step ended. dw_feedback
+therefore has a VSS port, placed last, and the three units go from AMP to
+VSS. With them, ``powerup_coupled`` at fast_hot gives -0.077 mV with 1 aF
+on INN and 0.084 mV with 1 aF on INP, and the overload bench 2.74 mV
+against 2.70 mV before any of these changes (both schematic, the overload
+row missed because of XRP's well, which is a separate repair). The load
+did not slow the stage: the settle bench gives 4.13 us at slow_cold against
+4.26 us with XDN alone, and the loop bench 93.3 degrees of phase margin at
+slow_cold (schematic).
 
 Shorter switches
 ----------------
