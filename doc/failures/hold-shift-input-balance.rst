@@ -54,9 +54,9 @@ VSS. With them, ``powerup_coupled`` at fast_hot gives -0.077 mV with 1 aF
 on INN and 0.084 mV with 1 aF on INP, and the overload bench 2.74 mV
 against 2.70 mV before any of these changes (both schematic, the overload
 row missed because of XRP's well, which is a separate repair). The load
-did not slow the stage: the settle bench gives 4.13 us at slow_cold against
-4.26 us with XDN alone, and the loop bench 93.3 degrees of phase margin at
-slow_cold (schematic).
+did not slow the stage: the settle bench gives 4.13 us at slow_cold and
+1.77 us at fast_hot, against 4.26 and 1.84 us with XDN alone, and the loop
+bench 93.3 degrees of phase margin at slow_cold (schematic).
 
 Shorter switches
 ----------------

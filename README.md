@@ -290,7 +290,11 @@ shorted until about 110 us after the supply is up (tt). READY rises in
 about 2 ns from a buffer whose last stage runs from VBAT through 2 Mohm into
 2 pF, so that the hold switches open fast, leaving AMP within 0.15 mV of
 where they held it, while supply ripple reaches their gates only through
-that filter.
+that filter. The two input nodes carry the same capacitance (INN has a
+copy of XRP's gate load), so that the switches' charge moves INN and INP
+alike, and AMP has three unit capacitors to VSS, so that READY's edge,
+which reaches AMP through XSN's gate over its well, drives little charge into
+INN while XSN is closing.
 
 TRIM = 00000 places the trip point about 30 mV above rest, and each higher
 code lowers it by 1.6 mV. The production trim holds the part at 27 C and
