@@ -77,3 +77,6 @@ comes from the reservoir, while a ripple edge reaches READY only through the
 The 2 um pairs then made the operating point of the trim trials fail (see
 the note on the trim operating point), and each side now has one 0.3/2 um
 switch, which meets the row with less margin at fast_hot.
+
+The balance of the two input nodes and the load on AMP that followed are in
+the note on unequal capacitance on the stage's inputs.

@@ -8,12 +8,14 @@ stage's pMOS, which is on. At t = 0 READY then rises with the reservoir's
 recharge through 2 Mohm, about 4 us, and not with the 2 ns edge that it has
 after a power-up. The hold switches open on that slow edge, where their
 charge is shared unevenly (see the note on hold-switch charge). In a scratch
-stage deck at tt without mismatch (schematic), AMP minus VREF 20 us after
-the release stood -0.889 mV from the same deck with READY held, against
--0.168 mV with VBF charged. The trim absorbed this bench-only shift, so the
-trip error in use could not be taken from it.
+stage deck at tt without mismatch (schematic, cells of commit c42b2f0),
+AMP minus VREF 20 us after the release stood -0.889 mV from the same deck
+with READY held, against -0.168 mV with VBF charged. The trim absorbed
+this shift of the bench alone, so the trip error in use could not be taken
+from it.
 
 The trim bench's stage decks now start with ``.ic v(xref.vbf)={vdd}``, so
 that READY opens the switches with its own edge. The held operating point
-converged in those runs. Every other bench that holds READY with
-``bench::held_latches`` still releases it on the slow edge.
+converged in every run of the 20 samples at tt. Every other bench that
+holds READY with ``bench::held_latches`` still releases it on the slow
+edge.
