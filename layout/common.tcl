@@ -90,6 +90,77 @@ proc layout::pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# unit centres of a pattern laid out from x y in steps of dx dy
+proc layout::pattern_units {pattern x y dx dy} {
+    set units {}
+    foreach name $pattern {
+        lappend units $name $x $y
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+    }
+    return $units
+}
+
+# centroid of each group in a list of name x y triples; D is a dummy
+proc layout::centroids {units} {
+    if {[llength $units] == 0 || [llength $units] % 3 != 0} {
+        error "units must be given as name, x and y"
+    }
+    set centres [dict create]
+    foreach {name x y} $units {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "unit $name has no centre ($x, $y)"
+        }
+        if {$name eq "D"} continue
+        dict lappend centres $name [list $x $y]
+    }
+    dict for {name points} $centres {
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            lassign $point x y
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+        set count [llength $points]
+        dict set centres $name [list [expr {$sx / $count}] [expr {$sy / $count}]]
+    }
+    return $centres
+}
+
+# every group of a common-centroid pattern must share one centroid
+proc layout::check_centroid {label units} {
+    set centres [centroids $units]
+    if {[dict size $centres] < 2} {
+        error "$label: a common centroid needs two groups"
+    }
+    set first [lindex [dict keys $centres] 0]
+    lassign [dict get $centres $first] x0 y0
+    dict for {name centre} $centres {
+        lassign $centre x y
+        if {hypot($x - $x0, $y - $y0) > 0.001} {
+            error [format "%s: centroid of %s at (%.3f, %.3f), of %s at (%.3f, %.3f)" \
+                $label $name $x $y $first $x0 $y0]
+        }
+    }
+    return [list $x0 $y0]
+}
+
+# two groups drawn as mirror images about the line x = axis
+proc layout::check_mirror {label units axis} {
+    set centres [centroids $units]
+    if {[dict size $centres] != 2} {
+        error "$label: a mirrored pair needs exactly two groups"
+    }
+    lassign [dict values $centres] first second
+    lassign $first x0 y0
+    lassign $second x1 y1
+    if {abs($x0 + $x1 - 2.0 * $axis) > 0.001 || abs($y0 - $y1) > 0.001} {
+        error [format "%s: centroids (%.3f, %.3f) and (%.3f, %.3f) are not mirrored about x = %.3f" \
+            $label $x0 $y0 $x1 $y1 $axis]
+    }
+}
+
 proc layout::finish {cell} {
     select clear
     gds write $cell.gds
