@@ -10,7 +10,7 @@ XMD1 NS NS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
 XCG VG VSS cap_cmim w=10u l=10u $ 150 fF keeps rhigh noise of the bias off the gates
 
 * signal arm
-XCS RFIN GS cap_cmim w=14u l=14u $ 294 fF, 14x the gate node so the gate sees over 0.9 of RFIN
+XCS GS RFIN cap_cmim w=14u l=14u $ 294 fF, 14x the gate node so the gate sees over 0.9 of RFIN; GS on the upper plate like GR
 XRS VG GS VSS rhigh w=0.5u l=96u $ 260 kohm, corner well above the baseband to keep its kT/C out of band
 XMS VBAT GS DETP VSS sg13_hv_nmos w=8u l=1u ng=2 $ weak inversion at 100 nA for the square-law gain
 XIS DETP BN VSS VSS sg13_hv_nmos w=1u l=4u

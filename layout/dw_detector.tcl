@@ -31,37 +31,61 @@ if {[catch {
     set sink {w 1 l 4 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
     set diode {w 2 l 1 nf 2 guard 0 botc 0 viasrc 0 viadrn 0}
     set strip {w 0.5 l 10.67 bar 0 guard 0 vias 0}
+    set pitch 0.84
 
-    # arm row, A B B A between dummies
-    foreach {name x} {XDM1 -5.5 XDM2 5.5} {
-        layout::device $name sg13_hv_nmos $x 5.2 [dict merge $arm {viagate 0}]
+    # matching: A is the signal arm, B the replica, D a dummy
+    set arm_units [layout::pattern_units {D A B B A D} -5.5 5.2 2.2 0]
+    set sink_units [layout::pattern_units {D A B B A D} -13 -1.2 5.2 0]
+    set cap_units {A -8.2 17.7 B 8.2 17.7}
+    set strip_units {}
+    for {set index 1} {$index <= 9} {incr index} {
+        set x [expr {($index - 0.5) * $pitch}]
+        lappend strip_units A -$x 32.5 B $x 32.5
     }
-    foreach {name x} {XMS1 -3.3 XMR1 -1.1 XMR2 1.1 XMS2 3.3} {
-        layout::device $name sg13_hv_nmos $x 5.2 $arm
+    layout::check_centroid "arms XMS XMR" $arm_units
+    layout::check_centroid "sinks XIS XIR" $sink_units
+    layout::check_mirror "coupling capacitors XCS XCR" $cap_units 0
+    layout::check_mirror "gate resistors XRS XRR" $strip_units 0
+
+    # arm row
+    set names {A {XMS1 XMS2} B {XMR1 XMR2} D {XDM1 XDM2}}
+    foreach {kind x y} $arm_units {
+        set name [lindex [dict get $names $kind] 0]
+        dict set names $kind [lrange [dict get $names $kind] 1 end]
+        if {$kind eq "D"} {
+            layout::device $name sg13_hv_nmos $x $y [dict merge $arm {viagate 0}]
+        } else {
+            layout::device $name sg13_hv_nmos $x $y $arm
+        }
     }
 
-    # current sinks, A B B A between dummies, and the bias mirror beside them
-    foreach {name x} {XDI1 -13 XDI2 13} {
-        layout::device $name sg13_hv_nmos $x 0 [dict merge $sink {viagate 0}]
+    # current sinks, and the bias mirror beside them
+    set names {A {XIS XIS2} B {XIR XIR2} D {XDI1 XDI2}}
+    foreach {kind x y} $sink_units {
+        set name [lindex [dict get $names $kind] 0]
+        dict set names $kind [lrange [dict get $names $kind] 1 end]
+        if {$kind eq "D"} {
+            layout::device $name sg13_hv_nmos $x $y [dict merge $sink {viagate 0}]
+        } else {
+            layout::device $name sg13_hv_nmos $x $y $sink
+        }
     }
-    foreach {name x} {XIS -7.8 XIR -2.6 XIR2 2.6 XIS2 7.8 XMB0 18.2} {
-        layout::device $name sg13_hv_nmos $x 0 $sink
-    }
+    layout::device XMB0 sg13_hv_nmos 18.2 -1.2 $sink
 
-    # capacitors
-    layout::device XCS cap_cmim -8.2 17.7 {w 14 l 14}
-    layout::device XCR cap_cmim 8.2 17.7 {w 14 l 14}
+    # capacitors; both gates are on the upper plates
+    foreach {kind x y} $cap_units {
+        layout::device [dict get {A XCS B XCR} $kind] cap_cmim $x $y {w 14 l 14}
+    }
     layout::device XDC1 cap_cmim -19.1 17.7 {w 3 l 14}
     layout::device XDC2 cap_cmim 19.1 17.7 {w 3 l 14}
     layout::device XCG cap_cmim 26.84 17.7 {w 10 l 10}
 
     # gate resistors, nine strips each in series, a dummy strip outside
     # the strips sit close enough for their EXTBlock to merge (EXTB.b)
-    set pitch 0.84
-    for {set index 1} {$index <= 9} {incr index} {
-        set x [expr {($index - 0.5) * $pitch}]
-        layout::device XRS$index rhigh -$x 32.5 $strip
-        layout::device XRR$index rhigh $x 32.5 $strip
+    set index 0
+    foreach {kind x y} $strip_units {
+        incr index
+        layout::device X[expr {$kind eq "A" ? "RS" : "RR"}][expr {($index + 1) / 2}] rhigh $x $y $strip
     }
     layout::device XDR1 rhigh [expr {-9.5 * $pitch}] 32.5 $strip
     layout::device XDR2 rhigh [expr {9.5 * $pitch}] 32.5 $strip
@@ -74,7 +98,7 @@ if {[catch {
 
     # substrate ties: name x0 y0 x1 y1
     set ties {
-        sinks      -15.5 -1.55 20.8  -1.15
+        sinks      -15.5 -2.75 20.8  -2.35
         arm_left    -7.5  3.1  -7.1   8.8
         arm_right    7.1  3.1   7.5   8.8
         bank_left   -9.2 26.6  -8.8  38.1
@@ -88,9 +112,9 @@ if {[catch {
     }
 
     # VSS rails
-    layout::rect metal1 -21.2 -1.55 20.8 -1.15
-    pair metal1 4.66 -1.55 5.74 0.2
-    pair metal1 4.92 0.2 5.48 2.8
+    layout::rect metal1 -21.2 -2.75 20.8 -2.35
+    pair metal1 4.66 -2.75 5.74 -1.0
+    pair metal1 4.92 -1.0 5.48 2.8
     pair metal1 5.0 2.5 7.5 2.8
     pair metal1 7.1 2.5 7.5 9.34
     pair metal1 7.1 9.04 19.3 9.34
@@ -99,8 +123,8 @@ if {[catch {
     layout::rect metal1 20.5 24.5 20.9 31.0
 
     # dummies shorted to VSS
-    pair metal1 10.68 0.2 15.32 0.705
-    pair metal1 15.06 -1.55 15.32 0.0
+    pair metal1 10.68 -1.0 15.32 -0.495
+    pair metal1 15.06 -2.75 15.32 -1.2
     pair metal1 4.68 7.035 6.32 7.405
     pair metal1 6.06 2.5 6.32 3.6
     pair metal1 7.75 26.805 9.2 26.965
@@ -115,42 +139,46 @@ if {[catch {
     layout::rect metal5 21.0 12.1 21.5 23.3
 
     # bias mirror source
-    layout::rect metal1 20.26 -1.55 20.52 0.0
+    layout::rect metal1 20.26 -2.75 20.52 -1.2
 
     # sink and arm outputs
-    layout::rect metal1 -0.54 -0.4 0.54 0.2
-    layout::rect metal1 -0.28 0.2 0.28 3.6
+    layout::rect metal1 -0.54 -1.6 0.54 -1.0
+    layout::rect metal1 -0.28 -1.0 0.28 3.6
     layout::rect metal1 -0.54 3.175 0.54 3.6
-    layout::stack 0 1.78 1 2
-    pair metal1 10.0 -0.4 10.4 1.35
-    pair metal1 3.86 1.0 4.12 3.6
-    stacks 10.2 1.2 1 2
-    stacks 3.99 1.2 1 2
+    layout::stack 0 1.16 1 2
+    pair metal1 10.0 -1.6 10.4 0.78
+    pair metal1 3.86 0.38 4.12 3.6
+    stacks 10.2 0.58 1 2
+    stacks 3.99 0.58 1 2
     pair metal1 1.66 2.16 2.74 3.6
     stacks 2.2 2.36 1 2
 
-    # BN, DETP, DETN and VBAT bars between the rows
-    layout::rect metal2 -21.2 0.48 20.09 0.77
-    layout::rect metal2 -21.2 1.05 10.4 1.35
-    layout::rect metal2 -21.2 1.63 0.2 1.93
+    # bars between the rows, from the bottom: BN, VSS, DETP, DETN, VSS and
+    # VBAT; DETN runs as far as DETP so that both see the same wiring
+    layout::rect metal2 -21.2 -0.72 20.09 -0.43
+    layout::rect metal2 -21.2 -0.15 11.0 0.15
+    layout::rect metal2 -21.2 0.43 10.4 0.73
+    layout::rect metal2 -21.2 1.01 10.4 1.31
+    layout::rect metal2 -21.2 1.59 11.0 1.89
     layout::rect metal2 -2.4 2.21 32.35 2.51
+    stacks 5.2 0 1 2
+    stacks 5.2 1.74 1 2
 
-    # arm gates: GR on metal1 across the inner pair, GS on metal2 over it
+    # arm gates: GR on metal1 across the inner pair, GS on metal2 over it,
+    # both up to the upper plates
     layout::rect metal1 -1.54 7.22 1.54 7.43
     layout::rect metal1 -0.13 7.3 0.13 9.34
     layout::rect metal1 -0.13 9.04 3.5 9.34
     pair metal2 3.1 7.3 3.5 8.3
     layout::rect metal2 -3.5 8.0 3.5 8.3
     layout::rect metal2 -3.5 8.0 -3.1 9.39
-    layout::rect metal5 -3.61 8.88 -2.99 10.1
-    layout::stack -3.3 9.19 1 5
-    layout::rect metal6 2.48 8.56 4.12 11.2
+    pair metal6 2.48 8.56 4.12 11.2
+    topvia -3.3 9.19 1
     topvia 3.3 9.19 1
 
     # gate resistors: GS and GR from the plates, VG along the top
-    layout::rect metal5 -3.61 25.3 -2.99 26.52
-    layout::stack -3.3 26.21 1 5
-    layout::rect metal6 2.48 24.2 4.12 26.84
+    pair metal6 2.48 24.2 4.12 26.84
+    topvia -3.3 26.21 1
     topvia 3.3 26.21 1
     pair metal1 0.29 26.06 3.5 26.36
     pair metal1 0.29 26.06 0.55 26.965
@@ -162,15 +190,15 @@ if {[catch {
     layout::rect metal1 -7.27 38.8 23.06 39.1
     layout::stack 22.86 38.95 1 3
 
-    # RF input
-    layout::rect metal6 -15.0 24.2 -13.36 26.84
-    topvia -14.18 26.21 2
+    # RF input on XCS's lower plate
+    layout::rect metal5 -14.49 25.3 -13.87 26.52
+    layout::stack -14.18 26.21 2 5
     layout::rect metal2 -21.2 26.06 -14.18 26.36
 
     # bias mirror drain NF up to the pMOS pair
-    layout::rect metal1 15.6 -0.525 16.0 1.7
-    layout::stack 15.8 1.5 1 3
-    layout::rect metal3 15.65 1.5 15.95 27.0
+    layout::rect metal1 15.6 -1.725 16.0 1.1
+    layout::stack 15.8 0.9 1 3
+    layout::rect metal3 15.65 0.9 15.95 27.0
     layout::stack 15.8 27.0 2 3
     layout::rect metal2 15.8 26.85 26.91 27.15
     layout::rect metal2 26.71 25.635 27.5 26.1
@@ -204,10 +232,10 @@ if {[catch {
     layout::stack 22.86 31.72 2 3
 
     # pins
-    layout::pin VSS metal1 -21.2 -1.55 -20.6 -1.15
-    layout::pin BN metal2 -21.2 0.48 -20.6 0.77
-    layout::pin DETP metal2 -21.2 1.05 -20.6 1.35
-    layout::pin DETN metal2 -21.2 1.63 -20.6 1.93
+    layout::pin VSS metal1 -21.2 -2.75 -20.6 -2.35
+    layout::pin BN metal2 -21.2 -0.72 -20.6 -0.43
+    layout::pin DETP metal2 -21.2 0.43 -20.6 0.73
+    layout::pin DETN metal2 -21.2 1.01 -20.6 1.31
     layout::pin RFIN metal2 -21.2 26.06 -20.6 26.36
     layout::pin VBAT metal2 32.05 2.21 32.35 2.81
 
