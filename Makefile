@@ -2,7 +2,7 @@ CONFIG := signoff/dogwatch.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all build burst test signoff sim overload-chain crossings clean layout pictures plots
+.PHONY: all build burst test signoff sim overload-chain crossings clean layout pictures plots antenna
 
 all: build burst
 
@@ -26,6 +26,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rhigh_layers.py
 # pictures of the drawn blocks, committed beside their scripts
 pictures: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds layout/$$cell.png || exit 1; done
+
+# the kit's antenna deck on each drawn block, reports in build/antenna/
+antenna: layout
+	for cell in $(LAYOUT_CELLS); do tclsh layout/antenna.tcl build/layout/$$cell.gds $$cell build/antenna/$$cell || exit 1; done
 
 # datasheet plots from a finished sign-off run in RUN, named on each plot:
 # make plots RUN=/path/to/checkout NAME="CI run of commit abc1234"
