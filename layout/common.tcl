@@ -29,8 +29,8 @@ proc layout::check_layer {layer} {
     }
 }
 
-# a kit device with its centre at x y
-proc layout::device {name type x y parameters} {
+# a kit device with its centre at x y, flipped left to right if mirrored
+proc layout::device {name type x y parameters {mirrored 0}} {
     set parameters [dict merge [sg13g2::${type}_defaults] $parameters]
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}$parameters
@@ -42,9 +42,12 @@ proc layout::device {name type x y parameters} {
     # property only to devices with a guard ring and centre the others on
     # their bounding box
     select cell $name
+    if {$mirrored} {
+        sideways
+    }
     lassign [box values] box_left box_bottom box_right box_top
     set fixed [cellname list property $cell FIXED_BBOX]
-    if {$fixed ne ""} {
+    if {$fixed ne "" && !$mirrored} {
         lassign $fixed left bottom
         set left [expr {$box_left + $left}]
         set bottom [expr {$box_bottom + $bottom}]

@@ -1,12 +1,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # unit capacitors on an 8 um pitch, core column c and row r centred at
-# (8c, 8r); the P side is drawn as the N side turned by 180 degrees about
-# the core centre (cx, cy)
+# (8c, 8r); the P half is drawn as the mirror image of the N half about
+# x = axis, so both halves leave the cell on its lower edge
 namespace eval feedback {
     variable pitch 8.0
-    variable cx 20.0
-    variable cy 12.0
+    variable axis 28.0
 }
 
 proc feedback::um {value} {
@@ -17,281 +16,342 @@ proc feedback::rect {layer x0 y0 x1 y1} {
     layout::rect $layer [um $x0] [um $y0] [um $x1] [um $y1]
 }
 
-# a rectangle and its turned image
+proc feedback::via {cut x y} {
+    layout::via $cut [um $x] [um $y]
+}
+
+proc feedback::stack {x y low high} {
+    layout::stack [um $x] [um $y] $low $high
+}
+
+proc feedback::mirror_x {x} {
+    variable axis
+    return [expr {2 * $axis - $x}]
+}
+
+# a rectangle and its mirror image
 proc feedback::twin {layer x0 y0 x1 y1} {
-    variable cx
-    variable cy
     rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {2*$cx - $x1}] [expr {2*$cy - $y1}] [expr {2*$cx - $x0}] [expr {2*$cy - $y0}]
+    rect $layer [mirror_x $x1] $y0 [mirror_x $x0] $y1
 }
 
 proc feedback::twin_via {cut x y} {
-    variable cx
-    variable cy
-    layout::via $cut [um $x] [um $y]
-    layout::via $cut [um [expr {2*$cx - $x}]] [um [expr {2*$cy - $y}]]
+    via $cut $x $y
+    via $cut [mirror_x $x] $y
 }
 
-# a rectangle and its mirror image about y = cy, for the device rows
-proc feedback::mirror {layer x0 y0 x1 y1} {
-    variable cy
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer $x0 [expr {2*$cy - $y1}] $x1 [expr {2*$cy - $y0}]
+proc feedback::twin_stack {x y low high} {
+    stack $x $y $low $high
+    stack [mirror_x $x] $y $low $high
 }
 
-proc feedback::mirror_via {cut x y} {
-    variable cy
-    layout::via $cut [um $x] [um $y]
-    layout::via $cut [um $x] [um [expr {2*$cy - $y}]]
+# a vertical or horizontal wire of the given width between two points
+proc feedback::wire {layer width x0 y0 x1 y1} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
 }
 
-# Metal1 at a contact that carries a via is too small for M1.d, and the gate
-# contact is too close on the inner side, so it is widened towards the ring.
+proc feedback::twin_wire {layer width x0 y0 x1 y1} {
+    wire $layer $width $x0 $y0 $x1 $y1
+    wire $layer $width [mirror_x $x0] $y0 [mirror_x $x1] $y1
+}
+
+# Metal1 at a contact that carries a via is too small for M1.d, so it is
+# widened away from the gate.
 proc feedback::pad {x y side} {
-    set outer [expr {$x + 0.25*$side}]
-    foreach {inner half} {0.15 0.105 0.05 0.2} {
-        set edge [expr {$x - $inner*$side}]
-        rect metal1 [expr {min($edge, $outer)}] [expr {$y - $half}] [expr {max($edge, $outer)}] [expr {$y + $half}]
-    }
+    rect metal1 [expr {min($x, $x + 0.9 * $side)}] [expr {$y - 0.08}] [expr {max($x, $x + 0.9 * $side)}] [expr {$y + 0.08}]
+    set outer [expr {$x + 0.9 * $side}]
+    rect metal1 [expr {min($outer, $outer - 0.5 * $side)}] [expr {$y - 0.25}] [expr {max($outer, $outer - 0.5 * $side)}] [expr {$y + 0.25}]
+    return [expr {$outer - 0.25 * $side}]
 }
 
 if {[catch {
     layout::start dw_feedback
     set pitch $feedback::pitch
+    set axis $feedback::axis
 
-    # capacitor array, top row first
+    # capacitor array, top row first: N and P are the input units of each
+    # side, FN and FP the feedback units, D a dummy
     set core {
-        {FP N  D  P  P  N}
-        {P  N  N  P  P  N}
-        {P  N  N  P  P  N}
-        {P  N  N  D  P  FN}
+        {P N N N  P  P P N}
+        {P D N FN FP P D N}
+        {P N N N  P  P P N}
     }
-    # The top plate contact is narrowed (ccov 40) to leave room for a
-    # TopMetal1 strip in every column gap.
-    set unit {w 5 l 5 ccov 40}
-    set count [dict create N 0 P 0 D 0]
     set units {}
-    foreach line [lreverse $core] row {0 1 2 3} {
-        foreach kind $line column {0 1 2 3 4 5} {
-            switch $kind {
-                FN - FP {set name XC$kind}
-                D {set name XDUM[dict get $count D]}
-                default {set name XC$kind[dict get $count $kind]}
-            }
-            if {$kind in {N P D}} {dict incr count $kind}
-            layout::device $name cap_cmim [expr {$column*$pitch}] [expr {$row*$pitch}] $unit
+    foreach line [lreverse $core] row {0 1 2} {
+        foreach kind $line column {0 1 2 3 4 5 6 7} {
             lappend units $kind $column $row
         }
     }
     set ring {}
-    for {set column -1} {$column <= 6} {incr column} {
-        lappend ring $column -1 $column 4
+    for {set column -1} {$column <= 8} {incr column} {
+        lappend ring $column -1 $column 3
     }
-    for {set row 0} {$row <= 3} {incr row} {
-        lappend ring -1 $row 6 $row
+    for {set row 0} {$row <= 2} {incr row} {
+        lappend ring -1 $row 8 $row
+    }
+
+    # matching: the input units share one centroid, the feedback units sit
+    # point-symmetric about it, and the P half mirrors the N half
+    set input_units {}
+    set feedback_units {}
+    set half_units {}
+    foreach {kind column row} $units {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        switch $kind {
+            N - P {lappend input_units $kind $x $y; lappend half_units $kind $x $y}
+            FN - FP {lappend feedback_units F $x $y; lappend half_units $kind $x $y}
+        }
+    }
+    set centre [layout::check_centroid "input units XCN XCP" $input_units]
+    layout::check_centroid "feedback units about the input centroid" \
+        [concat $feedback_units [list C {*}$centre]]
+    foreach {first second} {N P FN FP} {
+        set pair {}
+        foreach {kind x y} $half_units {
+            if {$kind eq $first} {lappend pair A $x $y}
+            if {$kind eq $second} {lappend pair B $x $y}
+        }
+        layout::check_mirror "$first and $second halves" $pair $axis
+    }
+
+    # The top plate contact is narrowed (ccov 40) to leave room for a
+    # TopMetal1 strip in every column gap.
+    set unit {w 5 l 5 ccov 40}
+    set count [dict create N 0 P 0 D 0]
+    foreach {kind column row} $units {
+        switch $kind {
+            FN - FP {set name XC$kind}
+            D {set name XDUM[dict get $count D]; dict incr count D}
+            default {set name XC$kind[dict get $count $kind]; dict incr count $kind}
+        }
+        layout::device $name cap_cmim [expr {$column * $pitch}] [expr {$row * $pitch}] $unit
     }
     foreach {column row} $ring {
-        layout::device XDUM[dict get $count D] cap_cmim [expr {$column*$pitch}] [expr {$row*$pitch}] $unit
+        layout::device XDUM[dict get $count D] cap_cmim [expr {$column * $pitch}] [expr {$row * $pitch}] $unit
         dict incr count D
     }
 
-    # top plate tabs into the column gaps, gap centre by column
-    set gaps {N {1 12 2 12 5 44} P {0 -4 3 28 4 28}}
-    foreach {kind column row} $units {
-        if {$kind ni {N P}} continue
-        set x [expr {$column*$pitch}]
-        set y [expr {$row*$pitch}]
-        set gap [dict get $gaps $kind $column]
-        feedback::rect metal6 [expr {min($x, $gap - 0.82)}] [expr {$y - 0.82}] [expr {max($x, $gap + 0.82)}] [expr {$y + 0.82}]
-    }
-
-    # bottom plates joined down each column
+    # input bottom plates joined by Metal5 bridges inside each half
     set kinds {}
     foreach {kind column row} $units {
         dict set kinds $column,$row $kind
     }
     foreach {kind column row} $units {
         if {$kind ni {N P}} continue
-        set next $column,[expr {$row + 1}]
-        if {![dict exists $kinds $next] || [dict get $kinds $next] ne $kind} continue
-        set x [expr {$column*$pitch}]
-        set y [expr {($row + 0.5)*$pitch}]
-        feedback::rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    }
-
-    # DETx strips and bus
-    foreach gap {12 44} {
-        feedback::twin metal6 [expr {$gap - 0.82}] -17.7 [expr {$gap + 0.82}] 24.82
-    }
-    feedback::twin metal6 11.18 -17.7 44.82 -16.0
-
-    # INx leaves the array through gap 12 (28 on the P side) and runs under
-    # DETx only there. Inside the array the column bridges join the bottom
-    # plates instead, which keeps the DETx-INx wiring capacitance low.
-    feedback::twin metal5 11.0 -0.5 13.0 0.5
-    feedback::twin metal5 11.6 -10.8 12.4 0.5
-    feedback::twin_via via4 12.0 -10.6
-    feedback::twin metal4 11.8 -13.8 12.2 -10.6
-    feedback::twin metal4 11.8 -13.8 36.8 -13.18
-
-    # Cf top plates into the INx buses, with column 5 (0 on the P side)
-    # joined to the same strip
-    feedback::twin metal6 35.18 -0.82 40.0 0.82
-    feedback::twin metal6 35.18 -14.2 36.82 6.12
-    feedback::twin_via via5 36.0 5.3
-    feedback::twin metal5 35.69 4.9 37.0 5.7
-    feedback::twin_via via5 36.0 -13.49
-    feedback::twin metal5 36.0 -13.8 36.8 -13.18
-    feedback::twin_via via4 36.55 -13.49
-
-    # VREF shield between XCFN's bottom plate (AMP) and the INN wiring beside
-    # and above it. Its twin beside XCFP keeps the INx loads alike.
-    feedback::twin metal5 35.6 3.7 43.1 4.3
-    feedback::twin metal5 35.6 -5.5 36.4 4.3
-    feedback::twin metal5 35.6 -5.5 37.0 -4.9
-
-    # core dummies into the ring
-    feedback::twin metal5 23.0 -5.0 25.0 -3.0
-    feedback::twin metal6 23.08 -5.8 24.92 -2.2
-
-    # ring dummy tops through TopVia1 into the Metal5 frame
-    foreach {column row} $ring {
-        set x [expr {$column*$pitch}]
-        set y [expr {$row*$pitch}]
-        if {$row == -1} {
-            feedback::rect metal6 [expr {$x - 0.92}] [expr {$y - 4.9}] [expr {$x + 0.92}] [expr {$y - 2.2}]
-            layout::via via5 [feedback::um $x] [feedback::um [expr {$y - 4.19}]]
-        } elseif {$row == 4} {
-            feedback::rect metal6 [expr {$x - 0.92}] [expr {$y + 2.2}] [expr {$x + 0.92}] [expr {$y + 4.9}]
-            layout::via via5 [feedback::um $x] [feedback::um [expr {$y + 4.19}]]
-        } elseif {$column == -1} {
-            feedback::rect metal6 [expr {$x - 4.9}] [expr {$y - 0.82}] $x [expr {$y + 0.82}]
-            layout::via via5 [feedback::um [expr {$x - 4.19}]] [feedback::um $y]
-        } else {
-            feedback::rect metal6 $x [expr {$y - 0.82}] [expr {$x + 4.9}] [expr {$y + 0.82}]
-            layout::via via5 [feedback::um [expr {$x + 4.19}]] [feedback::um $y]
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        if {[dict exists $kinds [expr {$column + 1}],$row] && [dict get $kinds [expr {$column + 1}],$row] eq $kind} {
+            feedback::rect metal5 [expr {$x + 3.0}] [expr {$y - 1.0}] [expr {$x + 5.0}] [expr {$y + 1.0}]
+        }
+        if {[dict exists $kinds $column,[expr {$row + 1}]] && [dict get $kinds $column,[expr {$row + 1}]] eq $kind} {
+            feedback::rect metal5 [expr {$x - 1.0}] [expr {$y + 3.0}] [expr {$x + 1.0}] [expr {$y + 5.0}]
         }
     }
 
-    # VREF frame
-    feedback::rect metal5 -12.7 -12.7 52.7 -11.1
-    feedback::rect metal5 -12.7 35.1 52.7 36.7
-    feedback::rect metal5 -12.7 -12.7 -11.1 36.7
-    feedback::rect metal5 51.1 -12.7 52.7 36.7
-
-    # XCFP bottom plate into the ring
-    feedback::rect metal5 -1.0 27.0 1.0 29.0
-
-    # pseudo-resistors and hold switches
-    # Each switch sits at the outer end of its row with its only gate contact
-    # facing the block edge. Round the switches the two rows are mirror
-    # images about y = cy but for the INx drops, and XRP's ring and well,
-    # which are INP, are kept 8 um (the extraction halo) from XSP.
-    set pmos {w 0.3}
-    set switch {guard 0 l 2 viadrn 0 viasrc 0 viagate 0}
-    set sx 40.7
-    layout::device XRN sg13_hv_pmos 28.3 -20.0 [dict merge $pmos {guard 0 l 10 viadrn 0 viasrc 0 viagate 0}]
-    layout::device XSN sg13_hv_pmos $sx -20.0 [dict merge $pmos $switch {topc 0 botc 1}]
-    layout::device XSP sg13_hv_pmos $sx 44.0 [dict merge $pmos $switch {topc 1 botc 0}]
-    layout::device XRP sg13_hv_pmos 25.2 44.0 [dict merge $pmos {guard 1 l 10 viadrn 100 viasrc 0 viagate 0}]
-
-    # INx down from the buses to the rows
-    # The P drop sits 0.8 um nearer its switch than the N drop. INP then
-    # takes 0.6 aF more of READY's rising edge than INN, which offsets the
-    # charge that the edge puts on AMP, mostly through XSN's gate over its
-    # own well.
-    foreach {x bus row} {34.0 -13.49 -20.0 34.8 37.49 44.0} {
-        layout::via via3 $x $bus
-        feedback::rect metal3 [expr {$x - 0.2}] [expr {min($bus, $row) - 0.2}] [expr {$x + 0.2}] [expr {max($bus, $row) + 0.2}]
-        layout::via m3contact $x $row
-        layout::via m2contact $x $row
+    # input top plates into TopMetal1 strips in the column gaps
+    set gaps {1 12 2 12 3 20 7 60}
+    foreach {kind column row} $units {
+        if {$kind ne "N"} continue
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        set gap [dict get $gaps $column]
+        feedback::twin metal6 [expr {min($x, $gap - 0.82)}] [expr {$y - 0.82}] [expr {max($x, $gap + 0.82)}] [expr {$y + 0.82}]
     }
-    feedback::rect metal4 28.2 37.18 35.0 37.8
 
-    # INx bridges, thin and level with the contacts
-    feedback::mirror metal1 33.36 -20.08 [expr {$sx - 1.06}] -19.92
-    feedback::rect metal1 30.98 43.92 33.36 44.08
-    feedback::rect metal1 30.0 43.525 30.98 44.475
-
-    # switch wells tied to AMP and VREF
-    feedback::mirror nwell [expr {$sx + 1.6}] -20.92 [expr {$sx + 2.8}] -19.08
-    feedback::mirror hvnsubstratendiff [expr {$sx + 1.85}] -20.3 [expr {$sx + 2.15}] -19.7
-    feedback::mirror hvnsubstratencontact [expr {$sx + 1.92}] -20.23 [expr {$sx + 2.08}] -19.77
-    feedback::mirror metal1 [expr {$sx + 1.06}] -20.105 [expr {$sx + 1.9}] -19.895
-    feedback::mirror metal1 [expr {$sx + 1.75}] -20.3 [expr {$sx + 2.7}] -19.7
-    feedback::mirror_via m2contact [expr {$sx + 2.5}] -20.0
-    feedback::mirror_via m3contact [expr {$sx + 2.5}] -19.5
-    feedback::mirror metal2 [expr {$sx + 2.3}] -20.2 [expr {$sx + 2.7}] -19.3
-
-    # N side: XRN's well is tied at its far end, and AMP returns below the
-    # devices, so that INN meets AMP only inside the devices.
-    feedback::rect nwell 21.83 -20.92 23.4 -19.08
-    feedback::rect hvnsubstratendiff 22.45 -20.3 22.75 -19.7
-    feedback::rect hvnsubstratencontact 22.52 -20.23 22.68 -19.77
-    feedback::rect metal1 22.4 -20.475 23.5 -19.525
-    feedback::rect metal1 22.4 -21.9 22.8 -19.525
-    layout::via m2contact 22.6 -21.7
-    feedback::rect metal2 22.4 -21.9 [expr {$sx + 2.7}] -21.5
-    feedback::rect metal2 [expr {$sx + 2.3}] -21.9 [expr {$sx + 2.7}] -20.0
-
-    # AMP from XCFN's bottom plate, down the side away from INN
-    layout::via via4 42.5 -2.8
-    feedback::rect metal4 42.3 -19.7 42.7 -2.8
-    layout::via via3 42.5 -19.5
-    feedback::rect metal3 42.3 -19.7 [expr {$sx + 2.7}] -19.3
-
-    # P side: XRP on VREF at the left, on INP at the right
-    feedback::pad 20.01 44.0 -1
-    feedback::rect metal2 19.81 43.4 20.21 44.145
-    layout::via m3contact 20.01 43.6
-    feedback::rect metal3 19.81 35.6 20.21 43.8
-
-    # VREF into the frame
-    feedback::rect metal3 [expr {$sx + 2.3}] 35.6 [expr {$sx + 2.7}] 43.7
-    foreach x [list 2.3 20.01 [expr {$sx + 2.5}]] {
-        layout::via via4 $x 35.6
-        layout::via via3 $x 36.2
-        feedback::rect metal4 [expr {$x - 0.2}] 35.4 [expr {$x + 0.2}] 36.4
+    # DETN and DETP strips down to their buses below the ring, and on to
+    # the pins; the buses are on Metal5, so each half's strips cross the
+    # other's bus
+    set detn_bus -14.0
+    set detp_bus -16.0
+    set stub -19.5
+    foreach {gap low} [list 12 $detn_bus 20 $stub 60 $detn_bus] {
+        feedback::rect metal6 [expr {$gap - 0.82}] [expr {$low - 0.82}] [expr {$gap + 0.82}] 16.82
+        set low [expr {$low == $stub ? $stub : $detp_bus}]
+        feedback::rect metal6 [expr {[feedback::mirror_x $gap] - 0.82}] [expr {$low - 0.82}] [expr {[feedback::mirror_x $gap] + 0.82}] 16.82
+        feedback::via via5 $gap $detn_bus
+        feedback::via via5 [feedback::mirror_x $gap] $detp_bus
     }
-    feedback::rect metal3 2.1 35.6 2.5 43.7
-    layout::via m3contact 2.3 43.5
+    feedback::wire metal5 0.8 12 $detn_bus 60 $detn_bus
+    feedback::wire metal5 0.8 [feedback::mirror_x 60] $detp_bus [feedback::mirror_x 12] $detp_bus
+    feedback::twin_stack 20 $stub 3 5
+    feedback::twin_via via5 20 $stub
 
-    # DETx down to Metal3
-    feedback::mirror_via via5 14.0 -16.85
-    feedback::mirror metal5 14.0 -17.05 14.8 -16.65
-    feedback::mirror_via via4 14.6 -16.85
-    feedback::mirror metal4 14.6 -17.05 15.4 -16.65
-    feedback::mirror_via via3 15.2 -16.85
-    feedback::mirror metal3 15.0 -22.0 15.4 -16.85
-    feedback::mirror_via m3contact 15.2 -21.7
+    # feedback units: the upper plate of each onto the nearest bottom plate
+    # of its own side through the centre gap, turned by 180 degrees for FP
+    # because the gap is shared
+    feedback::rect metal6 23.08 9.18 28.82 10.82
+    feedback::via via5 28 10
+    feedback::rect metal5 27.69 9.69 28.31 13.0
+    feedback::rect metal5 23.6 12.4 28.31 13.0
+    feedback::rect metal6 27.18 5.18 32.92 6.82
+    feedback::via via5 28 6
+    feedback::rect metal5 27.69 3.0 28.31 6.31
+    feedback::rect metal5 27.69 3.0 32.4 3.6
 
-    # READY round the right side
-    # READY's rising edge leaves its charge on INN and INP, so it is kept
-    # 8 um from every INx shape except at the two switches, where the
-    # charges cancel at AMP.
-    feedback::mirror metal1 [expr {$sx - 0.15}] -22.5 [expr {$sx + 0.15}] -20.3
-    feedback::mirror metal1 [expr {$sx - 0.15}] -22.5 55.15 -22.2
-    feedback::rect metal1 54.85 -22.5 55.15 46.5
+    # VREF shields in the three gaps round each feedback unit, which keep
+    # the edges of XCFN's AMP plate from the INN plates beside it
+    feedback::twin metal5 20.3 4.0 27.4 4.4
+    feedback::twin metal5 20.3 11.5 27.4 11.9
+    feedback::twin metal5 19.7 4.0 20.3 11.9
+    feedback::twin_stack 20 4.2 2 5
+    feedback::twin_wire metal2 0.4 20 4.2 20 -8
+    feedback::twin_stack 20 -8 2 5
 
-    # INN pin, left of XRN's well
-    layout::via via3 20.5 -13.49
-    feedback::rect metal3 20.3 -21.2 20.7 -13.29
-    layout::via m3contact 20.5 -21.2
+    # lower plates of XCFN (AMP) and XCFP (VREF) straight down on Metal2
+    set bottom -27.0
+    feedback::twin_stack 24 8 2 5
+    feedback::twin_wire metal2 0.4 24 8 24 $bottom
 
-    # ports
-    feedback::rect metal2 2.1 43.3 2.5 46.5
-    layout::via m2contact 30.5 44.275
-    feedback::rect metal2 30.35 44.075 30.65 46.5
-    feedback::rect metal2 20.35 -22.5 20.65 -21.0
-    feedback::mirror metal2 15.0 -22.5 15.4 -21.5
-    feedback::rect metal2 37.5 -22.5 37.9 -21.5
-    layout::pin DETN metal2 15.0 -22.5 15.4 -21.9
-    layout::pin INN metal2 20.35 -22.5 20.65 -21.9
-    layout::pin AMP metal2 37.5 -22.5 37.9 -21.9
-    layout::pin READY metal1 54.85 -22.5 55.15 -21.9
-    layout::pin DETP metal2 15.0 45.9 15.4 46.5
-    layout::pin INP metal2 30.35 45.9 30.65 46.5
-    layout::pin VREF metal2 2.1 45.9 2.5 46.5
+    # INN and INP links between the parts of each half, below row 0; INN on
+    # Metal4, INP on Metal3 at another height, so that they never overlap
+    set inn_link -3.55
+    set inp_link -4.45
+    foreach x {16 56} {
+        feedback::rect metal5 [expr {$x - 0.4}] [expr {$inn_link - 0.35}] [expr {$x + 0.4}] -3.0
+        feedback::via via4 $x $inn_link
+    }
+    feedback::wire metal4 0.4 16 $inn_link 56 $inn_link
+    foreach x {0 40} {
+        feedback::rect metal5 [expr {$x - 0.4}] [expr {$inp_link - 0.2}] [expr {$x + 0.4}] -3.0
+        feedback::stack $x $inp_link 3 5
+    }
+    feedback::wire metal3 0.4 0 $inp_link 40 $inp_link
+
+    # INN on Metal4 and INP on Metal3 down to the device row and the pins
+    set device_y -21.0
+    set branch -18.0
+    feedback::wire metal4 0.4 16 $inn_link 16 $bottom
+    feedback::wire metal4 0.4 -1.5 $branch 16 $branch
+    feedback::stack -1.5 $branch 1 4
+    feedback::wire metal1 0.3 -1.5 $branch -1.5 $device_y
+    feedback::wire metal3 0.4 40 $inp_link 40 $bottom
+    feedback::wire metal3 0.4 40 $branch 57.5 $branch
+    feedback::stack 57.5 $branch 1 3
+    feedback::wire metal1 0.3 57.5 $branch 57.5 $device_y
+
+    # core dummies: upper and lower plates joined, then out to the ring
+    # under the neighbouring input unit
+    feedback::twin metal6 3.18 7.18 8.0 8.82
+    feedback::twin metal5 3.69 7.69 5.0 8.31
+    feedback::twin_via via5 4 8
+    feedback::twin_via via4 4 8
+    feedback::twin_wire metal4 0.4 -8 8 4 8
+    feedback::twin_via via4 -8 8
+
+    # ring dummies: each upper plate through TopVia1 onto its own lower
+    # plate, the lower plates joined all round on VREF
+    foreach {column row} $ring {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        if {$row == -1} {
+            set dx 0; set dy -1
+        } elseif {$row == 3} {
+            set dx 0; set dy 1
+        } elseif {$column == -1} {
+            set dx -1; set dy 0
+        } else {
+            set dx 1; set dy 0
+        }
+        set vx [expr {$x + 4.19 * $dx}]
+        set vy [expr {$y + 4.19 * $dy}]
+        if {$dx == 0} {
+            feedback::rect metal6 [expr {$x - 0.92}] [expr {min($y, $vy - 0.71 * $dy)}] [expr {$x + 0.92}] [expr {max($y, $vy - 0.71 * $dy)}]
+            feedback::rect metal5 [expr {$x - 0.31}] [expr {min($y, $vy + 0.31 * $dy)}] [expr {$x + 0.31}] [expr {max($y, $vy + 0.31 * $dy)}]
+        } else {
+            feedback::rect metal6 [expr {min($x, $vx - 0.71 * $dx)}] [expr {$y - 0.82}] [expr {max($x, $vx - 0.71 * $dx)}] [expr {$y + 0.82}]
+            feedback::rect metal5 [expr {min($x, $vx + 0.31 * $dx)}] [expr {$y - 0.31}] [expr {max($x, $vx + 0.31 * $dx)}] [expr {$y + 0.31}]
+        }
+        feedback::via via5 $vx $vy
+    }
+    foreach {column row} $ring {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        if {$row in {-1 3} && $column < 8} {
+            feedback::rect metal5 [expr {$x + 3.0}] [expr {$y - 1.0}] [expr {$x + 5.0}] [expr {$y + 1.0}]
+        }
+        if {$column in {-1 8} && $row >= 0} {
+            feedback::rect metal5 [expr {$x - 1.0}] [expr {$y - 5.0}] [expr {$x + 1.0}] [expr {$y - 3.0}]
+        }
+    }
+
+    # VREF: the ring onto XCFP's lower plate wire
+    feedback::stack 32 -8 2 5
+
+    # device row below the array: pseudo-resistor and hold switch of each
+    # side in one well, the switch at the outer end with its gate contact
+    # facing the block edge; room is left between the row and the pins
+    set pmos {w 0.3 guard 0 viadrn 0 viasrc 0 viagate 0}
+    set devices {
+        XRN 6.0  {l 10 topc 1 botc 0}
+        XSN -5.0 {l 2 topc 0 botc 1}
+    }
+    foreach {name x parameters} $devices {
+        set twin [string map {N P} $name]
+        layout::device $name sg13_hv_pmos $x $device_y [dict merge $pmos $parameters]
+        layout::device $twin sg13_hv_pmos [feedback::mirror_x $x] $device_y [dict merge $pmos $parameters] 1
+    }
+
+    # wells: AMP on the N side, VREF on the P side, each with its tie
+    feedback::twin nwell -7.2 [expr {$device_y - 1.0}] 13.4 [expr {$device_y + 1.0}]
+    feedback::twin hvnsubstratendiff 12.4 [expr {$device_y - 0.3}] 12.7 [expr {$device_y + 0.3}]
+    feedback::twin hvnsubstratencontact 12.47 [expr {$device_y - 0.23}] 12.63 [expr {$device_y + 0.23}]
+    feedback::twin metal1 12.35 [expr {$device_y - 0.3}] 12.75 [expr {$device_y + 0.3}]
+
+    # inner drains (INN, INP) joined level with the contacts
+    feedback::twin metal1 -3.94 [expr {$device_y - 0.08}] 0.94 [expr {$device_y + 0.08}]
+
+    # outer diffusions of the pseudo-resistors onto the well ties; XRN's
+    # gate is on AMP, XRP's on INP
+    feedback::twin metal1 11.06 [expr {$device_y - 0.08}] 12.75 [expr {$device_y + 0.08}]
+    feedback::twin_via m2contact 12.55 $device_y
+    feedback::rect metal1 10.8 [expr {$device_y + 0.29}] 11.32 [expr {$device_y + 0.45}]
+    feedback::rect metal1 11.06 [expr {$device_y - 0.08}] 11.32 [expr {$device_y + 0.45}]
+    feedback::rect metal1 [feedback::mirror_x 1.32] [expr {$device_y + 0.29}] [feedback::mirror_x 0.8] [expr {$device_y + 0.45}]
+    feedback::rect metal1 [feedback::mirror_x 0.94] [expr {$device_y - 0.08}] [feedback::mirror_x 0.68] [expr {$device_y + 0.45}]
+
+    # switch outer diffusion onto the well's net
+    set outer [feedback::pad -6.19 $device_y -1]
+    feedback::via m2contact $outer $device_y
+    feedback::via m2contact [feedback::mirror_x $outer] $device_y
+    feedback::wire metal1 0.16 [feedback::mirror_x -6.19] $device_y [feedback::mirror_x -7.09] $device_y
+    feedback::rect metal1 [feedback::mirror_x -6.59] [expr {$device_y - 0.25}] [feedback::mirror_x -7.09] [expr {$device_y + 0.25}]
+
+    # AMP and VREF under the row
+    set under [expr {$device_y - 2.5}]
+    feedback::twin_wire metal2 0.4 $outer $under 24 $under
+    feedback::twin_wire metal2 0.4 $outer $device_y $outer $under
+    feedback::twin_wire metal2 0.4 12.55 $device_y 12.55 $under
+
+    # READY round the outside of the ring, away from every INx shape
+    set left -16.0
+    set top 32.0
+    set right [feedback::mirror_x $left]
+    feedback::wire metal1 0.3 $left $bottom $left $top
+    feedback::wire metal1 0.3 $left $top $right $top
+    feedback::wire metal1 0.3 $right $top $right [expr {$device_y - 4.5}]
+    foreach x [list $left $right] gate [list -5.0 [feedback::mirror_x -5.0]] {
+        feedback::wire metal1 0.3 $x [expr {$device_y - 4.5}] $gate [expr {$device_y - 4.5}]
+        feedback::wire metal1 0.3 $gate [expr {$device_y - 4.5}] $gate [expr {$device_y - 0.37}]
+    }
+
+    # pins along the lower edge
+    foreach {name x} {INN 16 DETN 20 AMP 24 VREF 32 DETP 36 INP 40} {
+        switch $name {
+            INN {feedback::stack $x [expr {$bottom + 0.3}] 2 4}
+            INP {feedback::stack $x [expr {$bottom + 0.3}] 2 3}
+            DETN - DETP {
+                feedback::wire metal3 0.4 $x $stub $x [expr {$bottom + 0.3}]
+                feedback::via m3contact $x [expr {$bottom + 0.3}]
+            }
+        }
+        layout::pin $name metal2 [feedback::um [expr {$x - 0.2}]] [feedback::um $bottom] \
+            [feedback::um [expr {$x + 0.2}]] [feedback::um [expr {$bottom + 0.6}]]
+    }
+    layout::pin READY metal1 [feedback::um [expr {$left - 0.15}]] [feedback::um $bottom] \
+        [feedback::um [expr {$left + 0.15}]] [feedback::um [expr {$bottom + 0.6}]]
 
     layout::finish dw_feedback
 } error]} {
