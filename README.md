@@ -112,19 +112,29 @@ L-match's resonance, so these levels read low. The model bench's
 trapezoidal runs of the detector and stage at tt read RFIN 24.8 mV and AMP
 28.5 mV for the same burst (failure note on gear damping the L-match).
 
-The drawn blocks have their own analog configurations, each SIGNOFF PASS
-with DRC and LVS clean and its rows met on the extracted layout. These
-figures come from `signoff run signoff/dw_detector.toml` and the other two
-in the CI run of commit cc75b78 (the same as on commit 6ed41f3). Each block
-extracts in about a second.
+The drawn blocks have their own analog configurations, with DRC and LVS
+clean and their rows on the extracted layout. dw_detector and dw_ota end
+SIGNOFF PASS. dw_feedback ends SIGNOFF OPEN, because its two READY rows are
+unmet and listed in `signoff/pending` (failure note on READY at the hold
+switches). These figures come from `signoff run` of each configuration on
+the layouts of commit 374d9fb, run one at a time outside CI. Each block
+extracts in about a second, and the antenna deck takes about 3 s a block.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dw_detector | share of RFIN at the signal gate, 403 MHz | 0.9 min | 0.930 | 0.937 | 0.921 |
-| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 0.027 | 0.052 | 0.009 |
-| dw_ota | open-loop gain at 1 Hz (dB) | 66 min | 103.3 | 104.2 | 101.6 |
+| dw_detector | share of RFIN at the signal gate, 403 MHz | 0.9 min | 0.934 | 0.941 | 0.926 |
+| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 0.84 | 0.79 | 0.91 |
+| dw_feedback | READY to INN in the extracted layout (aF) | 0.5 | 7.20 (unmet) | | |
+| dw_feedback | READY to INP in the extracted layout (aF) | 0.5 | 8.19 (unmet) | | |
+| dw_ota | open-loop gain at 1 Hz (dB) | 66 min | 103.0 | 103.7 | 101.4 |
 | each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 0 and 4.50 | | |
 | each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
+| each | violations of the kit's antenna deck | 0 | 0 | | |
+
+The chain rows above come from the layouts before this redraw. On the
+redrawn core the input bench gives a gate ratio of 0.934 at tt and 0.923 at
+fast_hot, and an input resistance of 173 and 150 kohm (extracted,
+`signoff sim signoff/dogwatch.toml input`, scratch runs on commit 374d9fb).
 
 The whole CI, `.ci/run` in a fresh clone of commit 0b225c4 with an empty
 HOME, took 1380 s of wall-clock on 8 cores, the sign-off of the four
@@ -181,6 +191,7 @@ lists every part of the specification that is not built yet.
 | `make build` | the correlator's vvp for d_cosim, its standard-cell gate netlist and the drawn core's GDS |
 | `make layout` | the GDS of dw_detector, dw_feedback and dw_ota in `build/layout/`, one Magic script each |
 | `make pictures` | the PNG of each drawn block beside its script in `layout/` |
+| `make antenna` | the kit's antenna deck on each drawn block, reports in `build/antenna/` |
 | `signoff run signoff/dw_ota.toml` | DRC, LVS, extraction and the rows of one drawn block (also dw_detector, dw_feedback) |
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
@@ -213,16 +224,17 @@ lists every part of the specification that is not built yet.
 | Cell | File | Current at tt | Layout | Area (um^2) |
 |---|---|---|---|---|
 | dw_reference | `cells/dw_reference.spice` | 0.34 uA | not drawn | |
-| dw_detector | `cells/dw_detector.spice` | 0.30 uA | `layout/dw_detector.tcl` | 2186 |
-| dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 4703 |
-| dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2268 |
+| dw_detector | `cells/dw_detector.spice` | 0.30 uA | `layout/dw_detector.tcl` | 2250 |
+| dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 5241 |
+| dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2591 |
 | dw_threshold | `cells/dw_threshold.spice` | 0.20 uA | not drawn | |
 | dw_comparator | `cells/dw_comparator.spice` | 0.16 uA | not drawn | |
 | dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle | routed by `flow/run.tcl`, GDS in the run folder | 2947 of cells |
 
-`cells/dw_analog.spice` joins the analog cells with estimated wire loads
-on the nets that reach a block not drawn yet (AMP, VTH, VREF, BN, BP);
-DETP and DETN join two drawn blocks and carry only their extracted wiring.
+`cells/dw_analog.spice` joins the analog cells with estimated loads for the
+wires between blocks (INP, INN, DETP, DETN, AMP, VTH, READY, VREF, BN, BP),
+taken from the floorplan sketch in `doc/floorplan.rst` until the macro is
+assembled. The extracted blocks carry only the wiring inside them.
 The block currents come from hand runs of each block's schematic at tt: the
 detector's with an ideal 50 nA bias in place of dw_reference, the
 correlator's from its gate netlist on the kit's transistors with the clock
@@ -256,9 +268,26 @@ is signed off. The GDS goes to `build/layout/` and is never committed.
 
 | Block | Matching |
 |---|---|
-| dw_detector | arm transistors as four 4/1 um fingers A B B A between two dummies; current sinks A B B A between dummies; the two 14 um coupling capacitors side by side between dummy plates; the two 96 um gate resistors as nine mirrored strips each between dummy strips; substrate ties as six strips beside the transistor rows and the resistors |
-| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a common-centroid 4 x 6 core, the P side the N side turned by 180 degrees, with two dummies, inside a ring of 24 dummies, every dummy on VREF; READY kept 8 um from every input-node shape |
-| dw_ota | input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well on TAIL; load mirror as six rows D A B B A D; the 112.6 um zero resistor as eight strips in series |
+| dw_detector | arm transistors as four 4/1 um fingers A B B A between two dummies; current sinks A B B A between dummies; the two 14 um coupling capacitors mirrored side by side between dummy plates, both gates on the upper plates; the two 96 um gate resistors as nine mirrored strips each between dummy strips; BN, VSS, DETP, DETN, VSS and VBAT bars between the rows, DETP and DETN both 31.6 um long; substrate ties as six strips beside the transistor rows and the resistors |
+| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8 core with two dummies, inside a ring of 26 dummies, every dummy on VREF; the P half the mirror image of the N half, the Cin units of both sides on one centroid and XCFN and XCFP beside it, point-symmetric about it, with VREF strips round both; READY outside the ring |
+| dw_ota | input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well on TAIL; load mirror as six rows D A B B A D; XMPB and the five 0.4 um fingers of XM7 as ten rows D A A A B D A D A D, whose centroids coincide; the tail as 17 fingers of 2 um in rows of 9 and 8; the 112.6 um zero resistor as eight strips in series |
+
+Each script states its matching patterns once, draws from them, and stops
+with an error when the groups of a pattern do not share one centroid, or
+when a mirrored pair is not mirrored (`layout::check_centroid` and
+`layout::check_mirror` in `layout/common.tcl`). The device row of
+dw_feedback is a list of devices placed with their mirror images, and the
+row has room between the two wells, under the pin wires, for a few more
+small devices beside DETP, DETN and AMP.
+
+`make antenna` runs the kit's KLayout antenna deck on each drawn block
+(`layout/antenna.tcl`, one thread, reports in `build/antenna/`), and each
+analog configuration holds the count of violations to zero. signoff's own
+DRC runs no antenna rules. On the layouts of commit 374d9fb the deck
+reported no violation in any of the three blocks. `layout/coupling.tcl`
+reads the capacitance between two nets from the extracted netlist, which
+the dw_feedback configuration holds for READY against INN and INP.
+
 
 `layout/rules.tcl` measures two of the kit's rules on each GDS, as the
 project's own check beside the kit's DRC deck: the largest distance from
@@ -272,8 +301,9 @@ It samples the N+ areas on a 0.05 um grid, so a distance reads at most
 kit's deck still judges. dw_feedback has no N+ area outside a well and
 uses no TopMetal2, so both read zero there. The planted fault
 `tests/faults/detector_tie_far.patch` draws the ties of the detector's two
-transistor rows 41 um up, and the LU.b row of `signoff/dw_detector.toml`
-then fails (`tclsh layout/rules.tcl` on a patched copy reads 28.5 um). Moving any one tie strip alone leaves every N+ area
+transistor rows at the top of the cell, and the LU.b row of
+`signoff/dw_detector.toml` then fails (`tclsh layout/rules.tcl` on a
+patched copy of commit 852b7df reads 29.65 um). Moving any one tie strip alone leaves every N+ area
 within about 13.5 um of another (a hand estimate while drawing), so the
 fault moves the three.
 
@@ -380,5 +410,5 @@ and runs the named row there at every corner. Results from the CI run of
 |---|---|---|
 | `tests/faults/startup_gate_to_drain.patch` | the start-up device's gate on its own drain in dw_reference | `startup`: the reference never starts, no settling time at any corner |
 | `tests/faults/replica_cap.patch` | the replica arm's gate capacitor XCR with its lower plate on the signal gate, in the schematic and drawn alike (LVS matches) | `wake_code`: the right code never wakes, 12 trials in error at each corner |
-| `tests/faults/detector_tie_far.patch` | the detector's transistor-row ties drawn 41 um away | `lu_b` in `signoff/dw_detector.toml` |
+| `tests/faults/detector_tie_far.patch` | the detector's transistor-row ties drawn above the resistor bank | `lu_b` in `signoff/dw_detector.toml` |
 | `tests/faults/majority_4.patch` | a bit decided 1 on 4 carrier samples of 8 | `logic_bench`: 34 failed checks |
