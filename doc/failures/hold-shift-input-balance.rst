@@ -25,7 +25,9 @@ XRP's well on VREF, XDN on INN             0.009   0.002      0.023
 
 XDN is a copy of XRP with its gate on INN and its source, drain and well on
 VREF, so that INN carries the same gate load as INP. It adds no junction to
-INN. With it, ``powerup_trimmed`` gives 0.133 mV at fast_hot (schematic),
+INN. The feedback bench's share match (each input node's share of its DETx
+drive) goes from 1.39% to 0.027% at tt, and its closed-loop gain stays at
+9.907 (schematic). With it, ``powerup_trimmed`` gives 0.133 mV at fast_hot (schematic),
 and the overload bench at fast_hot gives 2.72 mV against 2.70 mV without it
 (both schematic, both over the 2 mV row because of XRP's well, which is a
 separate repair).
