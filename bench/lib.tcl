@@ -333,6 +333,9 @@ proc bench::strobed_bits {strobe bit} {
 
 # .ic lines that hold READY low and every latch of the analog chain in its
 # state for the operating point; the transient releases them at t = 0.
+# VBF, the reservoir of READY's last stage, starts charged as after a
+# power-up: the held READY drags it to ground in the operating point, and
+# READY would then rise over about 4 us at t = 0 instead of its own 2 ns.
 # Two more Newton starts follow as "*@start" comments for bench::ngspice:
 # the reference running and its timer expired, then also the stage's nodes
 # at VREF's level. With the hold switches in series pairs the held stage fell
@@ -341,7 +344,7 @@ proc bench::strobed_bits {strobe bit} {
 # and the other starts stay as a second chance (failure note on the trim
 # operating point).
 proc bench::held_latches {prefix} {
-    set text ".ic v(${prefix}ready)=0 v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
+    set text ".ic v(${prefix}ready)=0 v(${prefix}xref.vbf)={vdd} v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
     set core "v(${prefix}bp)={vdd-0.75} v(${prefix}bn)=0.6 v(${prefix}vref)=0.9 v(${prefix}xref.rt)={vdd}"
     set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9"
     append text "*@start .nodeset $core\n"

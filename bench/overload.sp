@@ -14,7 +14,7 @@ xj inp inn amp vref dw_junctions
 xota vbat 0 inp inn amp bn bp dw_ota
 
 * op with READY low and the comparator's latch held, released at t = 0
-.ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
+.ic v(ready)=0 v(xref.vbf)={vdd} v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
 * detector outputs: 300 kohm of rhigh at tt and 0.2 pF each
 vdp sp 0 pwl(0 {vdet} 30u {vdet} 30.02u {vdet + 0.25} 109.98u {vdet + 0.25} 110u {vdet})

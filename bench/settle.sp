@@ -16,7 +16,7 @@ xota vbat 0 inp inn amp bn bp dw_ota
 * READY and the comparator's latch are held for the operating point and
 * released at t = 0, as at the end of a power-up. With READY high there the
 * pseudo-resistors alone leave INN and INP unresolved.
-.ic v(ready)=0 v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
+.ic v(ready)=0 v(xref.vbf)={vdd} v(xcmp.nh)=0 v(xcmp.nxb)={vdd}
 
 * detector outputs: 300 kohm of rhigh at tt and 0.2 pF each
 vdp sp 0 pwl(0 {vdet} 40u {vdet} 40.01u {vdet + 0.02} 60u {vdet + 0.02} 60.01u {vdet})

@@ -8,7 +8,7 @@ covers it. Benches are run by ``signoff run signoff/dogwatch.toml`` in CI
 unless the row says otherwise. Cases S1 and S2 come from a second reading of
 the plan, made after the first cut was under way, and cases F1 to F6 from a
 review of the first cut's runs. Their figures are in the README, from the CI
-run of the commit that added these rows, on the schematic. Cases L1 to L3
+run of the commit that added these rows, on the schematic. Cases E1 to E3
 come from the first runs with dw_detector, dw_feedback and dw_ota
 extracted, and their figures are the README's extracted ones.
 
@@ -231,7 +231,7 @@ extracted, and their figures are the README's extracted ones.
      - CI runs of commits 4f6def3 and abdb7c1 (spans of the burst bench's
        run folders), and ``signoff sim signoff/dogwatch.toml burst --corner
        slow_cold`` alone.
-   * - L1
+   * - E1
      - With dw_feedback drawn, AMP rested 36, 23 and 40 mV from VREF at tt,
        slow_cold and fast_hot. READY's route passed XRP's well and the INP
        drop, 0.58 fF from READY to INP against 0.05 fF to INN, and the
@@ -246,7 +246,7 @@ extracted, and their figures are the README's extracted ones.
      - settle bench (row ``amp_offset``: 1.08, 1.12 and 1.41 mV) and
        powerup_trimmed bench (row ``hold_shift``: 0.050, 0.036 and
        0.118 mV) at every corner, extracted, in CI.
-   * - L2
+   * - E2
      - The first drawing of dw_feedback gave a closed-loop gain of 9.63 at
        fast_hot against 9.90 on the schematic: 2.14 fF of wiring from AMP
        to INN, 5.6% of Cf.
@@ -256,7 +256,7 @@ extracted, and their figures are the README's extracted ones.
        note on the closed-loop gain of the drawn array).
      - ``signoff run signoff/dw_feedback.toml``, row ``gain_error`` (at most
        2%, 0.009 to 0.052% extracted), in CI.
-   * - L3
+   * - E3
      - The L-match was tuned on the schematic's input at tt (317 kohm,
        16.9 fF). The drawn detector's input is 174 kohm and 24.3 fF, which
        detuned it, and RFIN fell from 23.0 to 21.8 mV peak at -45 dBm at

@@ -31,12 +31,6 @@ proc trim::stage_deck {name code drive stop {step_max ""} {extra ""} {probes "v(
     append text "vdp sp 0 pwl($points)\n"
     append text ".include [file join $bench::root bench stage.cir]\n"
     append text [bench::held_latches ""]
-
-    # The held READY drags VBF, the reservoir of READY's last stage, to
-    # ground in the operating point, and READY then rises over about 4 us
-    # at t = 0. VBF starts charged, as after a power-up, so that READY
-    # opens the hold switches with its own 2 ns edge.
-    append text ".ic v(xref.vbf)={vdd}\n"
     append text $extra
     append text ".control\n"
     if {$step_max eq ""} {
