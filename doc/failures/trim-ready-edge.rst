@@ -1,5 +1,5 @@
-READY's slow edge in the held stage decks
-=========================================
+READY's slow edge in the held decks
+==================================
 
 The trim trials start from an operating point with READY held low by
 ``.ic`` and release it at t = 0. In that operating point the held READY
@@ -14,8 +14,8 @@ with READY held, against -0.168 mV with VBF charged. The trim absorbed
 this shift of the bench alone, so the trip error in use could not be taken
 from it.
 
-The trim bench's stage decks now start with ``.ic v(xref.vbf)={vdd}``, so
-that READY opens the switches with its own edge. The held operating point
-converged in every run of the 20 samples at tt. Every other bench that
-holds READY with ``bench::held_latches`` still releases it on the slow
-edge.
+Every held bench now starts VBF charged (``v(xref.vbf)={vdd}`` in the
+``.ic`` of ``bench::held_latches``, and in the settle and overload decks),
+so that READY opens the switches with its own edge. The trim decks took it
+first, and the held operating point converged in every run of the 20
+samples at tt there.
