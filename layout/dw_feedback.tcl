@@ -66,6 +66,52 @@ proc feedback::pad {x y side} {
     return [expr {$outer - 0.25 * $side}]
 }
 
+# a shape of the N half, or its mirror image for side -1
+proc feedback::side_rect {side layer x0 y0 x1 y1} {
+    if {$side > 0} {
+        rect $layer $x0 $y0 $x1 $y1
+    } else {
+        rect $layer [mirror_x $x1] $y0 [mirror_x $x0] $y1
+    }
+}
+
+proc feedback::side_via {side cut x y} {
+    via $cut [expr {$side > 0 ? $x : [mirror_x $x]}] $y
+}
+
+# thick-oxide p+ diffusion, 0.3 um wide
+proc feedback::diffusion {side x0 x1 y} {
+    side_rect $side hvpdiffusion $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+proc feedback::contact {side x y} {
+    side_rect $side hvpdcontact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    side_rect $side metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# gate across the diffusion, contacted once from a pad above or below one end
+proc feedback::gate {side x0 x1 y where end} {
+    side_rect $side polysilicon $x0 [expr {$y - 0.33}] $x1 [expr {$y + 0.33}]
+    set left [expr {$end eq "first" ? $x0 : $x1 - 0.36}]
+    set sign [expr {$where eq "high" ? 1 : -1}]
+    set near [expr {$y + 0.33 * $sign}]
+    set far [expr {$y + 0.79 * $sign}]
+    side_rect $side polysilicon $left [expr {min($near, $far)}] [expr {$left + 0.36}] [expr {max($near, $far)}]
+    set cut0 [expr {$y + 0.56 * $sign}]
+    set cut1 [expr {$y + 0.72 * $sign}]
+    side_rect $side pcontact [expr {$left + 0.1}] [expr {min($cut0, $cut1)}] [expr {$left + 0.26}] [expr {max($cut0, $cut1)}]
+    set metal0 [expr {$y + 0.51 * $sign}]
+    set metal1 [expr {$y + 0.77 * $sign}]
+    side_rect $side metal1 [expr {$left + 0.05}] [expr {min($metal0, $metal1)}] [expr {$left + 0.31}] [expr {max($metal0, $metal1)}]
+}
+
+# n-well tie
+proc feedback::tie {side x y} {
+    side_rect $side hvnsubstratendiff [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    side_rect $side hvnsubstratencontact [expr {$x - 0.08}] [expr {$y - 0.23}] [expr {$x + 0.08}] [expr {$y + 0.23}]
+    side_rect $side metal1 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+}
+
 if {[catch {
     layout::start dw_feedback
     set pitch $feedback::pitch
@@ -201,7 +247,7 @@ if {[catch {
     feedback::twin_stack 20 -8 2 5
 
     # lower plates of XCFN (AMP) and XCFP (VREF) straight down on Metal2
-    set bottom -27.0
+    set bottom -35.0
     feedback::twin_stack 24 8 2 5
     feedback::twin_wire metal2 0.4 24 8 24 $bottom
 
@@ -220,17 +266,18 @@ if {[catch {
     }
     feedback::wire metal3 0.4 0 $inp_link 40 $inp_link
 
-    # INN on Metal4 and INP on Metal3 down to the device row and the pins
-    set device_y -21.0
+    # INN on Metal4 and INP on Metal3 down to the device rows and the pins
+    set device_y -25.0
     set branch -18.0
+    set inner -5.08
     feedback::wire metal4 0.4 16 $inn_link 16 $bottom
-    feedback::wire metal4 0.4 -1.5 $branch 16 $branch
-    feedback::stack -1.5 $branch 1 4
-    feedback::wire metal1 0.3 -1.5 $branch -1.5 $device_y
+    feedback::wire metal4 0.4 $inner $branch 16 $branch
+    feedback::stack $inner $branch 1 4
+    feedback::wire metal1 0.26 $inner $branch $inner $device_y
     feedback::wire metal3 0.4 40 $inp_link 40 $bottom
-    feedback::wire metal3 0.4 40 $branch 57.5 $branch
-    feedback::stack 57.5 $branch 1 3
-    feedback::wire metal1 0.3 57.5 $branch 57.5 $device_y
+    feedback::wire metal3 0.4 40 $branch [feedback::mirror_x $inner] $branch
+    feedback::stack [feedback::mirror_x $inner] $branch 1 3
+    feedback::wire metal1 0.26 [feedback::mirror_x $inner] $branch [feedback::mirror_x $inner] $device_y
 
     # core dummies: upper and lower plates joined, then out to the ring
     # under the neighbouring input unit
@@ -280,65 +327,145 @@ if {[catch {
     # VREF: the ring onto XCFP's lower plate wire
     feedback::stack 32 -8 2 5
 
-    # device row below the array: pseudo-resistor and hold switch of each
-    # side in one well, the switch at the outer end with its gate contact
-    # facing the block edge; room is left between the row and the pins
-    set pmos {w 0.3 guard 0 viadrn 0 viasrc 0 viagate 0}
-    set devices {
-        XRN 6.0  {l 10 topc 1 botc 0}
-        XSN -5.0 {l 2 topc 0 botc 1}
+    # hold switch and pseudo-resistor of each side on diffusions of their own,
+    # with the pseudo-resistor's gate more than 8 um from the switch gate:
+    # on one shared diffusion XRP's gate, which is INP, faced XSP's at 0.6 um
+    set y $device_y
+    foreach side {1 -1} {
+        feedback::diffusion $side -7.84 -4.93 $y
+        feedback::diffusion $side 2.85 13.53 $y
+        foreach x {-7.69 -5.08 3.00 13.38} {
+            feedback::contact $side $x $y
+        }
+        feedback::gate $side -7.5 -5.5 $y low first
+        feedback::gate $side 3.19 13.19 $y high [expr {$side > 0 ? "last" : "first"}]
+        feedback::tie $side -9.25 $y
+        feedback::tie $side 14.25 $y
+        feedback::side_rect $side nwell -10.25 [expr {$y - 0.95}] -4.23 [expr {$y + 0.95}]
+        feedback::side_rect $side nwell 2.15 [expr {$y - 0.95}] 15.1 [expr {$y + 0.95}]
+        feedback::side_rect $side metal1 -9.25 [expr {$y - 0.2}] -8.3 [expr {$y + 0.2}]
+        feedback::side_rect $side metal1 13.25 [expr {$y - 0.13}] 14.4 [expr {$y + 0.13}]
+        feedback::side_via $side m2contact 14.25 $y
     }
-    foreach {name x parameters} $devices {
-        set twin [string map {N P} $name]
-        layout::device $name sg13_hv_pmos $x $device_y [dict merge $pmos $parameters]
-        layout::device $twin sg13_hv_pmos [feedback::mirror_x $x] $device_y [dict merge $pmos $parameters] 1
+
+    # The switch gate is contacted at its source end only, and a Metal1
+    # shield on the well's net covers the gate edge on the drain side. Without
+    # them the gate poly and its contact strip beside the drain contact gave
+    # READY several aF to INN and INP.
+    foreach side {1 -1} {
+        feedback::side_rect $side metal1 -5.55 [expr {$y - 0.45}] -5.39 [expr {$y + 0.45}]
+        feedback::side_rect $side metal1 -5.55 [expr {$y - 2.5}] -5.39 $y
+        feedback::side_rect $side metal1 -5.72 [expr {$y - 2.75}] -5.22 [expr {$y - 2.25}]
+        feedback::side_via $side m2contact -5.47 [expr {$y - 2.5}]
     }
 
-    # wells: AMP on the N side, VREF on the P side, each with its tie
-    feedback::twin nwell -7.2 [expr {$device_y - 1.0}] 13.4 [expr {$device_y + 1.0}]
-    feedback::twin hvnsubstratendiff 12.4 [expr {$device_y - 0.3}] 12.7 [expr {$device_y + 0.3}]
-    feedback::twin hvnsubstratencontact 12.47 [expr {$device_y - 0.23}] 12.63 [expr {$device_y + 0.23}]
-    feedback::twin metal1 12.35 [expr {$device_y - 0.3}] 12.75 [expr {$device_y + 0.3}]
+    # drains on INN and INP joined 1.45 um above the wells, whose fringe to a
+    # join over them added 0.3 fF to Cf
+    set join [expr {$y + 2.4}]
+    foreach side {1 -1} {
+        feedback::side_rect $side metal1 -5.21 [expr {$join - 0.13}] 3.13 [expr {$join + 0.13}]
+        feedback::side_rect $side metal1 2.87 [expr {$y - 0.13}] 3.13 [expr {$join + 0.13}]
+    }
 
-    # inner drains (INN, INP) joined level with the contacts
-    feedback::twin metal1 -3.94 [expr {$device_y - 0.08}] 0.94 [expr {$device_y + 0.08}]
+    # XRN's gate onto its AMP source at the outer end; XRP's gate onto INP at
+    # the inner end
+    feedback::side_rect 1 metal1 12.88 [expr {$y + 0.51}] 13.51 [expr {$y + 0.77}]
+    feedback::side_rect 1 metal1 13.25 [expr {$y - 0.13}] 13.51 [expr {$y + 0.77}]
+    feedback::side_rect -1 metal1 2.87 [expr {$y + 0.51}] 3.5 [expr {$y + 0.77}]
 
-    # outer diffusions of the pseudo-resistors onto the well ties; XRN's
-    # gate is on AMP, XRP's on INP
-    feedback::twin metal1 11.06 [expr {$device_y - 0.08}] 12.75 [expr {$device_y + 0.08}]
-    feedback::twin_via m2contact 12.55 $device_y
-    feedback::rect metal1 10.8 [expr {$device_y + 0.29}] 11.32 [expr {$device_y + 0.45}]
-    feedback::rect metal1 11.06 [expr {$device_y - 0.08}] 11.32 [expr {$device_y + 0.45}]
-    feedback::rect metal1 [feedback::mirror_x 1.32] [expr {$device_y + 0.29}] [feedback::mirror_x 0.8] [expr {$device_y + 0.45}]
-    feedback::rect metal1 [feedback::mirror_x 0.94] [expr {$device_y - 0.08}] [feedback::mirror_x 0.68] [expr {$device_y + 0.45}]
-
-    # switch outer diffusion onto the well's net
-    set outer [feedback::pad -6.19 $device_y -1]
-    feedback::via m2contact $outer $device_y
-    feedback::via m2contact [feedback::mirror_x $outer] $device_y
-    feedback::wire metal1 0.16 [feedback::mirror_x -6.19] $device_y [feedback::mirror_x -7.09] $device_y
-    feedback::rect metal1 [feedback::mirror_x -6.59] [expr {$device_y - 0.25}] [feedback::mirror_x -7.09] [expr {$device_y + 0.25}]
+    # switch source onto the well's net below the row
+    set outer [feedback::pad -7.69 $y -1]
+    feedback::via m2contact $outer $y
+    feedback::via m2contact [feedback::mirror_x $outer] $y
+    feedback::wire metal1 0.16 [feedback::mirror_x -7.69] $y [feedback::mirror_x -8.59] $y
+    feedback::rect metal1 [feedback::mirror_x -8.09] [expr {$y - 0.25}] [feedback::mirror_x -8.59] [expr {$y + 0.25}]
 
     # AMP and VREF under the row
-    set under [expr {$device_y - 2.5}]
+    set under [expr {$y - 2.5}]
     feedback::twin_wire metal2 0.4 $outer $under 24 $under
-    feedback::twin_wire metal2 0.4 $outer $device_y $outer $under
-    feedback::twin_wire metal2 0.4 12.55 $device_y 12.55 $under
+    feedback::twin_wire metal2 0.4 $outer $y $outer $under
+    feedback::twin_wire metal2 0.4 14.25 $y 14.25 $under
 
-    # READY round the outside of the ring, away from every INx shape
+    # XDN, a copy of XRP on INN, in a VREF well of its own above XRN; its
+    # gate is contacted at the end nearest INN's drop, as XRP's is beside INP
+    set dummy_y -20.5
+    feedback::diffusion 1 -0.04 10.84 $dummy_y
+    feedback::contact 1 0.31 $dummy_y
+    feedback::contact 1 10.69 $dummy_y
+    feedback::gate 1 0.5 10.5 $dummy_y high first
+    feedback::tie 1 11.65 $dummy_y
+    feedback::rect nwell -1.04 [expr {$dummy_y - 1.0}] 12.8 [expr {$dummy_y + 1.0}]
+    feedback::rect metal1 $inner [expr {$dummy_y + 0.51}] 0.81 [expr {$dummy_y + 0.77}]
+    feedback::rect metal1 0.18 [expr {$dummy_y - 0.79}] 0.44 [expr {$dummy_y + 0.13}]
+    feedback::rect metal1 0.18 [expr {$dummy_y - 0.79}] 11.80 [expr {$dummy_y - 0.63}]
+    feedback::rect metal1 10.56 [expr {$dummy_y - 0.13}] 11.80 [expr {$dummy_y + 0.13}]
+    feedback::rect metal1 11.50 [expr {$dummy_y - 0.79}] 11.80 [expr {$dummy_y + 0.13}]
+    feedback::via m2contact 11.65 $dummy_y
+
+    # XDN's VREF from the shield wire at the ring
+    set feed -17.0
+    feedback::wire metal2 0.4 20 -8 20 $feed
+    feedback::wire metal2 0.4 11.65 $feed 20 $feed
+    feedback::wire metal2 0.4 11.65 $feed 11.65 $dummy_y
+
+    # AMP load: three units in the pin channel, AMP on the upper plates,
+    # lower plates on VSS
+    set load_y -25.0
+    foreach x {20 28 36} number {0 1 2} {
+        layout::device XCA$number cap_cmim $x $load_y {w 5 l 5 ccov 40}
+    }
+    foreach x {20 28} {
+        feedback::rect metal5 [expr {$x + 3.0}] [expr {$load_y - 1.0}] [expr {$x + 5.0}] [expr {$load_y + 1.0}]
+    }
+    feedback::rect metal6 20 [expr {$load_y - 0.82}] 36 [expr {$load_y + 0.82}]
+    feedback::rect metal6 23.18 [expr {$load_y - 0.82}] 24.82 -19.68
+    feedback::stack 24 -20.5 2 5
+    feedback::via via5 24 -20.5
+
+    # input limit XML between DETN and DETP, gate on AMP, with its
+    # substrate tie on VSS
+    set limit_y -30.5
+    feedback::rect hvndiffusion 26.66 [expr {$limit_y - 0.5}] 29.34 [expr {$limit_y + 0.5}]
+    feedback::rect hvndcontact 26.73 [expr {$limit_y - 0.42}] 26.89 [expr {$limit_y + 0.42}]
+    feedback::rect hvndcontact 29.11 [expr {$limit_y - 0.42}] 29.27 [expr {$limit_y + 0.42}]
+    feedback::rect metal1 26.68 [expr {$limit_y - 0.47}] 26.94 [expr {$limit_y + 0.47}]
+    feedback::rect metal1 29.06 [expr {$limit_y - 0.47}] 29.32 [expr {$limit_y + 0.47}]
+    feedback::rect polysilicon 27.0 [expr {$limit_y - 0.68}] 29.0 [expr {$limit_y + 0.68}]
+    feedback::rect polysilicon 27.0 [expr {$limit_y - 1.14}] 27.36 [expr {$limit_y - 0.68}]
+    feedback::rect pcontact 27.1 [expr {$limit_y - 1.07}] 27.26 [expr {$limit_y - 0.91}]
+    feedback::rect metal1 24 [expr {$limit_y - 1.12}] 27.31 [expr {$limit_y - 0.86}]
+    feedback::via m2contact 24 [expr {$limit_y - 0.99}]
+    feedback::wire metal3 0.4 20 $limit_y 26.81 $limit_y
+    feedback::stack 26.81 $limit_y 1 3
+    feedback::wire metal3 0.4 29.19 $limit_y 36 $limit_y
+    feedback::stack 29.19 $limit_y 1 3
+    set tie_y -33.15
+    feedback::rect hvpsubstratepdiff 26.5 [expr {$tie_y - 0.15}] 29.5 [expr {$tie_y + 0.15}]
+    feedback::rect hvpsubstratepcontact 26.6 [expr {$tie_y - 0.08}] 29.4 [expr {$tie_y + 0.08}]
+    feedback::rect metal1 26.55 [expr {$tie_y - 0.13}] 29.45 [expr {$tie_y + 0.13}]
+
+    # VSS from the load's lower plates past XML to the pin
+    feedback::rect metal5 27.6 [expr {$load_y - 3.5}] 28.4 [expr {$load_y - 2.5}]
+    feedback::stack 28 [expr {$load_y - 3.3}] 2 5
+    feedback::wire metal2 0.4 28 [expr {$load_y - 3.3}] 28 $bottom
+    feedback::via m2contact 28 $tie_y
+
+    # READY round the outside of the ring, away from every INx shape, to the
+    # switch gates from below
     set left -16.0
     set top 32.0
     set right [feedback::mirror_x $left]
+    set ready_y [expr {$y - 4.5}]
     feedback::wire metal1 0.3 $left $bottom $left $top
     feedback::wire metal1 0.3 $left $top $right $top
-    feedback::wire metal1 0.3 $right $top $right [expr {$device_y - 4.5}]
-    foreach x [list $left $right] gate [list -5.0 [feedback::mirror_x -5.0]] {
-        feedback::wire metal1 0.3 $x [expr {$device_y - 4.5}] $gate [expr {$device_y - 4.5}]
-        feedback::wire metal1 0.3 $gate [expr {$device_y - 4.5}] $gate [expr {$device_y - 0.37}]
+    feedback::wire metal1 0.3 $right $top $right $ready_y
+    foreach x [list $left $right] gate [list -7.32 [feedback::mirror_x -7.32]] {
+        feedback::wire metal1 0.3 $x $ready_y $gate $ready_y
+        feedback::wire metal1 0.3 $gate $ready_y $gate [expr {$y - 0.64}]
     }
 
     # pins along the lower edge
-    foreach {name x} {INN 16 DETN 20 AMP 24 VREF 32 DETP 36 INP 40} {
+    foreach {name x} {INN 16 DETN 20 AMP 24 VSS 28 VREF 32 DETP 36 INP 40} {
         switch $name {
             INN {feedback::stack $x [expr {$bottom + 0.3}] 2 4}
             INP {feedback::stack $x [expr {$bottom + 0.3}] 2 3}
