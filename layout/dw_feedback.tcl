@@ -327,9 +327,9 @@ if {[catch {
     # VREF: the ring onto XCFP's lower plate wire
     feedback::stack 32 -8 2 5
 
-    # hold switch and pseudo-resistor of each side on diffusions of their own,
-    # with the pseudo-resistor's gate more than 8 um from the switch gate:
-    # on one shared diffusion XRP's gate, which is INP, faced XSP's at 0.6 um
+    # Each pseudo-resistor has a diffusion of its own, with its gate more than
+    # 8 um from the switch gate. On a shared diffusion XRP's gate, which is
+    # INP, faced XSP's gate at 0.6 um and coupled READY into INP.
     set y $device_y
     foreach side {1 -1} {
         feedback::diffusion $side -7.84 -4.93 $y
@@ -386,8 +386,8 @@ if {[catch {
     feedback::twin_wire metal2 0.4 $outer $y $outer $under
     feedback::twin_wire metal2 0.4 14.25 $y 14.25 $under
 
-    # XDN, a copy of XRP on INN, in a VREF well of its own above XRN; its
-    # gate is contacted at the end nearest INN's drop, as XRP's is beside INP
+    # XDN, drawn as XRP is and contacted at the end nearest INN, in a VREF
+    # well of its own above XRN
     set dummy_y -20.5
     feedback::diffusion 1 -0.04 10.84 $dummy_y
     feedback::contact 1 0.31 $dummy_y
@@ -402,14 +402,13 @@ if {[catch {
     feedback::rect metal1 11.50 [expr {$dummy_y - 0.79}] 11.80 [expr {$dummy_y + 0.13}]
     feedback::via m2contact 11.65 $dummy_y
 
-    # XDN's VREF from the shield wire at the ring
+    # VREF for XDN from the shield wire at the ring
     set feed -17.0
     feedback::wire metal2 0.4 20 -8 20 $feed
     feedback::wire metal2 0.4 11.65 $feed 20 $feed
     feedback::wire metal2 0.4 11.65 $feed 11.65 $dummy_y
 
-    # AMP load: three units in the pin channel, AMP on the upper plates,
-    # lower plates on VSS
+    # AMP load, upper plates on AMP and lower plates on VSS
     set load_y -25.0
     foreach x {20 28 36} number {0 1 2} {
         layout::device XCA$number cap_cmim $x $load_y {w 5 l 5 ccov 40}
@@ -422,8 +421,7 @@ if {[catch {
     feedback::stack 24 -20.5 2 5
     feedback::via via5 24 -20.5
 
-    # input limit XML between DETN and DETP, gate on AMP, with its
-    # substrate tie on VSS
+    # input limit and its substrate tie
     set limit_y -30.5
     feedback::rect hvndiffusion 26.66 [expr {$limit_y - 0.5}] 29.34 [expr {$limit_y + 0.5}]
     feedback::rect hvndcontact 26.73 [expr {$limit_y - 0.42}] 26.89 [expr {$limit_y + 0.42}]
@@ -450,8 +448,8 @@ if {[catch {
     feedback::wire metal2 0.4 28 [expr {$load_y - 3.3}] 28 $bottom
     feedback::via m2contact 28 $tie_y
 
-    # READY round the outside of the ring, away from every INx shape, to the
-    # switch gates from below
+    # READY round the outside of the ring, away from every INx shape, and up
+    # to the switch gates from below
     set left -16.0
     set top 32.0
     set right [feedback::mirror_x $left]
