@@ -5,20 +5,20 @@ The analog core is planned as below until the macro is assembled. The three
 drawn blocks have their sizes from their GDS. dw_reference, dw_threshold and
 dw_comparator are not drawn yet, and their sizes are estimates. dw_ota is
 turned by 90 degrees and mirrored, so that its INP and INN edge faces the
-lower edge of dw_feedback, where INN, DETN, AMP, VREF, DETP and INP leave side
-by side. dw_detector is mirrored left to right, so that its DETP, DETN and BN
+lower edge of dw_feedback, where INN, DETN, AMP, VSS, VREF, DETP and INP leave
+side by side. dw_detector is mirrored left to right, so that its DETP, DETN and BN
 pins face dw_feedback. Distances are in um.
 
 ::
 
      x: 0          54  60                                         148
-        +-----------+   +--------------------------------------------+ y 139
+        +-----------+   +--------------------------------------------+ y 147
         |dw_detector|   |                                            |
         | 54 x 42   |   |               dw_feedback                  |
-        | mirrored  |   |                 88 x 59                    |
+        | mirrored  |   |                 88 x 67                    |
         |           |   |                                            |
         |           |   |                                            |
-        +---BN-DETP-+   +READY------INN-DETN-AMP--VREF-DETP-INP------+ y 80
+        +---BN-DETP-+   +READY------INN-DETN-AMP-VSS-VREF-DETP-INP---+ y 80
             |    DETN====DETN, DETP along the channel (y 78)==^=====^
             |           |          \          |          /
             |           |           +--INN----+---INP--+      channel 4 um
