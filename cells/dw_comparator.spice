@@ -19,7 +19,7 @@ XM6 NB NA VBAT VBAT sg13_hv_pmos w=1.4u l=2u
 XMR1 NRD NRD VBAT VBAT sg13_hv_pmos w=4u l=2u $ low density, puts the clamp about 0.2 V above balance
 XMR2 NRG NRG NRD VBAT sg13_hv_pmos w=4u l=2u
 XMRS NRG BN VSS VSS sg13_hv_nmos w=0.3u l=6u $ a fifth of I_u
-XMCL VSS NRG NB VBAT sg13_hv_pmos w=0.6u l=2u $ 2 um already moved the 27 C trip point by a trim step
+XMCL VSS NRG NB VBAT sg13_hv_pmos w=1u l=2u $ stronger clamps raised the 27 C trip point, and the trim took the next code
 
 * second stage to a single end, NO high for carrier
 XM7 NO NA VBAT VBAT sg13_hv_pmos w=2u l=2u
