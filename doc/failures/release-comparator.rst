@@ -90,8 +90,9 @@ The clamp kept in dw_comparator is a pMOS from NB to VSS whose gate sits two
 low-density diode drops below VBAT, fed with a fifth of I_u. Under the
 strong step NB stays about 0.24 V above NA instead of reaching VBAT, and the
 comparator's share of the strong release falls from 1.70 to 1.11 us. The
-rising trip point and the hysteresis are unchanged to 0.1 mV at slow_cold,
-and the cell draws about 10 nA more at tt. The clamp of 0.6 um stopped the
+trip points move by at most 0.15 mV at any corner, the hysteresis stays at
+3.04, 3.53 and 4.31 mV at slow_cold, tt and fast_hot, and the cell draws
+about 10 nA more at tt. The clamp of 0.6 um stopped the
 current bench's transient at a clock edge of the correlator's standard cells
 (26.55 us, node xcorr.12), while 0.3 and 1 um ran through.
 
@@ -99,6 +100,8 @@ Result
 ------
 
 The release_strong row stays unmet at slow_cold with 3.034 us against
-3.0 us. Closing it needs a shorter tail of AMP below the stage's 0.2 V limit
+3.0 us (release bench of commit e6095c2, schematic). It reads 2.405 us at tt
+and 1.646 us at fast_hot, and release_weak reads 1.651, 1.148 and 0.651 us
+at slow_cold, tt and fast_hot. Closing it needs a shorter tail of AMP below the stage's 0.2 V limit
 level, which belongs to dw_ota's sizing, or a smaller hysteresis, which the
 noise at AMP does not allow.
