@@ -9,9 +9,9 @@ below VTH 3.717 us after the end, so the comparator took 1.703 us.
 Cause
 -----
 
-While AMP is hundreds of millivolts above VTH, XM2 carries no current and the
-cross-coupled XM6 pulls NB up to VBAT. At the end of the bit NB has to come
-back about 0.7 V, and only XM2's share of the tail discharges it, which
+While AMP is hundreds of millivolts above VTH, XM2 carries no current and
+the cross-coupled XM6 pulls NB up to VBAT. At the end of the bit NB has to
+come back about 0.7 V, and only XM2's share of the tail discharges it, which
 stays small while AMP settles slowly towards VTH. The same happens to NA
 during the dip of AMP at the start of the step, which is why the rise also
 carries about 0.47 us of comparator delay.
@@ -31,11 +31,11 @@ VTH replayed from the release bench's strong run at slow_cold (trim code 15,
 scratch runs). Trip points come from a triangle of 0.2 mV/us about a fixed
 VTH, at the corner's own temperature and supply and, for slow_cold, also at
 27 C and 2.8 V, where the trim runs. The hysteresis was held at least three
-times the rms noise at AMP of the .noise estimate at each corner (0.86,
-0.94 and 1.06 mV at slow_cold, tt and fast_hot), which gives 2.58, 2.82 and
-3.18 mV. The figures marked as bench figures come from the release bench
-at slow_cold with dw_feedback and dw_comparator from their schematics and
-the detector and OTA extracted.
+times the rms noise at AMP of the .noise estimate at each corner (0.86, 0.94
+and 1.06 mV at slow_cold, tt and fast_hot), which gives 2.58, 2.82 and 3.18
+mV. The figures marked as bench figures come from the release bench at
+slow_cold with dw_feedback and dw_comparator from their schematics and the
+detector and OTA extracted.
 
 Note that the trim code matters as much as the comparator. A change that
 raises the rising trip point at 27 C and 2.8 V by a few tenths of a
@@ -92,16 +92,16 @@ strong step NB stays about 0.24 V above NA instead of reaching VBAT, and the
 comparator's share of the strong release falls from 1.70 to 1.11 us. The
 trip points move by at most 0.15 mV at any corner, the hysteresis stays at
 3.04, 3.53 and 4.31 mV at slow_cold, tt and fast_hot, and the cell draws
-about 10 nA more at tt. The clamp of 0.6 um stopped the
-current bench's transient at a clock edge of the correlator's standard cells
-(26.55 us, node xcorr.12), while 0.3 and 1 um ran through.
+about 10 nA more at tt. The clamp of 0.6 um stopped the current bench's
+transient at a clock edge of the correlator's standard cells (26.55 us, node
+xcorr.12), while 0.3 and 1 um ran through.
 
 Result
 ------
 
-The release_strong row stays unmet at slow_cold with 3.034 us against
-3.0 us (release bench of commit e6095c2, schematic). It reads 2.405 us at tt
-and 1.646 us at fast_hot, and release_weak reads 1.651, 1.148 and 0.651 us
-at slow_cold, tt and fast_hot. Closing it needs a shorter tail of AMP below the stage's 0.2 V limit
-level, which belongs to dw_ota's sizing, or a smaller hysteresis, which the
-noise at AMP does not allow.
+The release_strong row stays unmet at slow_cold with 3.034 us against 3.0 us
+(release bench of commit e6095c2, schematic). It reads 2.405 us at tt and
+1.646 us at fast_hot, and release_weak reads 1.651, 1.148 and 0.651 us at
+slow_cold, tt and fast_hot. Closing it needs a shorter tail of AMP below the
+stage's 0.2 V limit level, which belongs to dw_ota's sizing, or a smaller
+hysteresis, which the noise at AMP does not allow.
