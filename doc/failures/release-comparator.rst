@@ -33,9 +33,9 @@ VTH, at the corner's own temperature and supply and, for slow_cold, also at
 27 C and 2.8 V, where the trim runs. The hysteresis was held at least three
 times the rms noise at AMP of the .noise estimate at each corner (0.86, 0.94
 and 1.06 mV at slow_cold, tt and fast_hot), which gives 2.58, 2.82 and 3.18
-mV. The figures marked as bench figures come from the release bench at
-slow_cold with dw_feedback and dw_comparator from their schematics and the
-detector and OTA extracted.
+mV. The release bench column comes from the whole bench at slow_cold, with
+dw_feedback and dw_comparator from their schematics and the detector and OTA
+extracted.
 
 Note that the trim code matters as much as the comparator. A change that
 raises the rising trip point at 27 C and 2.8 V by a few tenths of a
