@@ -1,6 +1,7 @@
 feedback: closed-loop gain and input balance that the capacitor array sets
 .include ../cells/dw_feedback.spice
 .include ../cells/dw_junctions.spice
+.include gmin.inc
 .param vdd=2.8
 
 * DC levels of the running stage, READY high so the hold switches are off

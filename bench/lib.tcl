@@ -28,9 +28,11 @@ proc bench::spit {path text} {
     close $stream
 }
 
-# the corner's header, with temperature and supplies replaced where asked;
-# the trim runs at 27 C and 2.8 V whatever the corner
+# the corner's header and the stage benches' gmin, with temperature and
+# supplies replaced where asked; the trim runs at 27 C and 2.8 V whatever the
+# corner
 proc bench::header {args} {
+    variable root
     set text [slurp [env SIGNOFF_HEADER]]
     set lines {}
     foreach line [split $text \n] {
@@ -53,6 +55,7 @@ proc bench::header {args} {
             lappend lines ".param $name=[dict get $args $name]"
         }
     }
+    lappend lines ".include [file join $root bench gmin.inc]"
     return [join $lines \n]\n
 }
 

@@ -2,6 +2,7 @@ noise: output noise of the baseband stage, a .noise estimate from 20 Hz to 10 MH
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
 .include ../cells/dw_junctions.spice
+.include gmin.inc
 .include ../cells/dw_ota.spice
 .param vdd=2.8 vlogic=1.2
 .param vdet=0.6

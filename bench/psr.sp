@@ -6,6 +6,7 @@ psr: supply rejection from VBAT to the comparator input at 100 kHz
 .include ../cells/dw_threshold.spice
 .include ../cells/dw_comparator.spice
 .include ../cells/dw_analog.spice
+.include gmin.inc
 .include lmatch.inc
 .param vdd=2.8 vlogic=1.2
 

@@ -2,6 +2,7 @@ settle: baseband stage steps of 20 mV at DETP through the detector's output resi
 .include ../cells/dw_reference.spice
 .include ../cells/dw_feedback.spice
 .include ../cells/dw_junctions.spice
+.include gmin.inc
 .include ../cells/dw_ota.spice
 .include ../cells/dw_comparator.spice
 .param vdd=2.8 vlogic=1.2

@@ -18,11 +18,6 @@ XDRN INN AMP dpantenna l=0.34u w=0.3u
 XDSN INN AMP dpantenna l=0.57u w=0.3u
 .ends dw_junctions
 
-* ngspice puts gmin across every diode, and its default of 1 pS would pass
-* 1 pA at 1 V, far above these junctions and the pseudo-resistors. At rest
-* each junction sits within about 1.5 mV of zero bias, and in a 0.25 V
-* overload the input limit holds INP within 0.14 V of VREF, so 1e-16 S
-* passes at most 14 aA, a seventh of the 0.1 fA that moves INP by 0.1 mV,
-* and 0.15 aA at rest. 1e-18 S stopped two power-up benches on "timestep
-* too small" in these diodes (failure note on gmin in the power-up runs).
-.options gmin=1e-16
+* gmin is set by each bench (bench/gmin.inc where the femtoamperes count),
+* because ngspice takes the first .options gmin of a deck for every device in
+* it, the standard cells and the correlator's netlist included.

@@ -513,6 +513,29 @@ slow_cold, where every time constant is about 1.46 times longer than at tt,
 for the least current that settles within 4.3 us there. Its settling and
 phase margin are in the rows above.
 
+INP and INN are held only by the pseudo-resistors, which pass femtoamperes,
+so no n-well sits on either node, and the p+ diffusions that remain on them
+rest within a few millivolts of zero bias. Every bench that holds the stage
+adds the kit's p+ to n-well diode at the drawn area and perimeter of each
+of these diffusions and runs at a gmin of 1e-16 S, because neither the MOS
+model nor the extraction gives them their leakage.
+
+An input-side limit (an nMOS from DETP to DETN with its gate on AMP) sinks
+the detector's excess current once AMP is about 0.5 V above rest. A strong
+carrier then leaves AMP off its rail and INP within 0.14 V of VREF, which
+keeps the INP pseudo-resistor's source from forward bias and shortens the
+release after a strong bit. At rest the limit takes about 1% of the
+-45 dBm signal at fast_hot.
+
+The hold switches short INN to AMP and INP to VREF until READY rises. INN
+carries a copy of the INP pseudo-resistor's gate load, so that both input
+nodes have the same capacitance and the switches' charge moves them alike,
+and AMP is loaded by three unit capacitors to VSS against READY's edge. The
+drawn switches are shielded from READY (no extracted capacitance from
+READY to INN or INP), and the shift that READY leaves at AMP is judged
+together with the trim error of the same mismatch sample, since it decays
+after the trim over seconds.
+
 .. figure:: plots/stage.png
 
    The settle bench's 20 mV steps at DETP through the detector's output

@@ -266,3 +266,208 @@ extracted, and their figures are the README's extracted ones.
        (``tclsh bench/lmatch.tcl 174.31 24.27 > bench/lmatch.inc``): RFIN
        is 22.5 mV and AMP 23.4 mV above rest at tt.
      - burst bench at every corner, extracted, in CI (row ``burst``).
+
+Review of the first version as built
+------------------------------------
+
+The landed first version was reviewed again as built, with held-out runs
+on the extracted core, and its second plan once more. Cases G1 to G5, L1 to
+L5 and D1 to D5 come from that review, V1 to V5 from the review of the
+second plan. Where a case is still open, its part is not built yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - The correlator frames from the first carrier sample after idle and
+       never realigns, so an 8 us interferer that ends 1 to 79 us before
+       0xB5 blocks the wake at 34 of 40 offsets.
+     - missed wake whenever anything precedes the code
+     - Open. A sliding correlator (eight majority decisions over the last
+       64 samples every clock, WAKE after three matching clocks).
+     - none yet (pending row ``sliding-correlator``)
+   * - G2
+     - A strong carrier drives the stage to its rail, and RX_N stays low
+       about 5 us into the next bit, while the majority tolerates four
+       carrier samples in a zero.
+     - missed or wrong bits for strong signals
+     - The input limit XML (nMOS from DETP to DETN, gate on AMP) keeps the
+       stage off its rail, and a clamp on NB in dw_comparator keeps the
+       preamplifier from VBAT under a strong carrier (failure notes on the
+       stage's input limit and on the comparator's release). The
+       lengthening after a 0.25 V step is still over its 3.0 us at
+       slow_cold.
+     - release bench at every corner (rows ``release_weak`` and
+       ``release_strong``), in CI, @RELRUN@; ``release_strong`` is pending;
+       the chain at -20 dBm (pending row ``strong-chain``) and the model's
+       strong levels (pending row ``model-in-use``) are open
+   * - G3
+     - The model's comparator delays are transport delays, so a short gap
+       in the carrier leaves RX_N idle for the rest of the burst.
+     - model wrong on short gaps
+     - Open. Inertial delays.
+     - none yet (pending row ``model-in-use``)
+   * - G4
+     - The model's supply path is never driven, and its flat gain misses
+       the 3.1 mV edge spikes that the transistors show.
+     - supply rejection untested in the model
+     - Open. The square ripple driven in the model bench, with the edge
+       spike.
+     - none yet (pending row ``model-in-use``)
+   * - G5
+     - Stage benches stand an ideal 260 or 300 kohm and 0.2 pF in for the
+       detector at every corner, and the high-pass figure is a bound that
+       passes even when the step grows.
+     - stage figures not of the IP at the slow and fast corners
+     - Open for the settle, overload, trim and model benches. The release
+       bench already measures the drawn detector's output resistance,
+       capacitance and level at its corner.
+     - release bench (partly); pending row ``model-in-use``
+   * - L1
+     - XRP's n-well sat on INP, 1.1 V above the substrate, and its leakage
+       (about 1.8 fA at 27 C and 0.4 pA at 70 C by the kit's nearest
+       junction model) against XRP's femtoamperes put AMP tens of mV off,
+       while no model held the junction and gmin hid it.
+     - trim out of range, burst or carrier-seen rows missed at temperature
+     - XRP's well is on VREF, so no n-well sits on INP or INN. Every bench
+       that holds dw_feedback adds the kit's dpantenna diode for each p+
+       diffusion on INP and INN at its drawn area and perimeter
+       (``cells/dw_junctions.spice``) with gmin at 1e-16 S, and fails
+       without them (failure notes on the stage's input limit and on gmin
+       in the power-up runs).
+     - settle bench at every corner with the junctions in the netlist
+       (row ``amp_offset``), fast_hot at 70 C, in CI, @OFFRUN@
+   * - L2
+     - dw_feedback's INP and INN left 69 um apart on opposite edges, next
+       to READY, and ``hold_shift`` passed only through a tuned 0.6 aF
+       imbalance.
+     - trim row missed in use
+     - The P half mirrors the N half, and INN, DETN, AMP, VSS, VREF, DETP
+       and INP leave side by side on the edge that faces dw_ota. READY runs
+       outside the dummy ring, each hold switch's gate is contacted at its
+       source end behind a Metal1 shield on the well's net, and the
+       pseudo-resistors' gates sit beyond the extraction halo. The tuned
+       imbalance is gone (failure note on READY at the hold switches).
+     - rows ``ready_inn`` and ``ready_inp`` of
+       ``signoff/dw_feedback.toml`` (at most 0.5 aF, extracted), rows
+       ``hold_shift``, ``hold_shift_coupled`` and ``trip_in_use``, in CI,
+       @HOLDRUN@
+   * - L3
+     - dw_ota's XM7 was drawn as one 2 um finger, not five 0.4 um fingers,
+       so the output mirror ran at 3.87 to 4.10 against 5.01; LVS passed.
+     - second stage 18 to 25% under its sizing
+     - XM7 as five 0.4 um fingers sharing a common-centroid column with
+       XMPB (D A A A B D A D A D), XM5 as 17 fingers of 2 um as in the
+       schematic. Each layout script states its matching patterns once and
+       stops when a centroid or a mirror image is off.
+     - the scripts' own checks (``make layout``); settle and loop benches
+       with the core extracted, @L3FIG@
+   * - L4
+     - The detector's arms were wired unlike: BN coupled 5.68 fF into DETP
+       and 0.21 fF into DETN, DETP's bar was longer, and GS sat on the
+       lower plate of XCS.
+     - supply and bias coupling into the signal, gate ratio 0.919 at
+       fast_hot
+     - VSS bars between BN and the outputs, DETP and DETN bars both
+       31.6 um, XCS turned so that GS is on its upper plate like GR (in the
+       schematic too). BN now couples 0.31 and 0.22 fF.
+     - input bench (gate ratio @L4GATE@) and psr bench, extracted, @L4RUN@
+   * - L5
+     - Cf sat 23 um off the Cin array's centre, on opposite sides.
+     - small gain imbalance under a gradient
+     - XCFN and XCFP beside the centre of the Cin array, point-symmetric
+       about it, behind VREF strips.
+     - the layout script's centroid and mirror checks; row ``gain_error``
+       of ``signoff/dw_feedback.toml``
+   * - D1
+     - The production trim is described only as a simulation at the
+       amplifier input, which a tester cannot run from the pins.
+     - every part needs the trim
+     - Open. The datasheet describes it through the pins.
+     - none yet (pending row ``datasheet-integration``)
+   * - D2
+     - VDDL draws 0.51 uA at tt, about a fifth of the total, and the cause
+       is not traced.
+     - current budget
+     - Open. Trace it and give the current at every corner.
+     - none yet (pending row ``vddl-current``)
+   * - D3
+     - Start-up and threshold figures were labelled extracted although
+       their benches hold no drawn block.
+     - wrong provenance
+     - Open for the datasheet. The README labels them schematic.
+     - README; pending row ``datasheet-integration``
+   * - D4
+     - "DRC clean" was said while signoff runs no antenna or density rules
+       on these cells, and the stage's gates float on long wires.
+     - possible antenna damage
+     - The kit's KLayout antenna deck runs on each drawn block
+       (``layout/antenna.tcl``, ``make antenna``), as a row of zero
+       violations in each analog configuration. No density deck runs.
+     - rows ``antenna`` of ``signoff/dw_detector.toml``,
+       ``dw_feedback.toml`` and ``dw_ota.toml``, @ANTRUN@
+   * - D5
+     - WAKE latency, the clock's tolerance, the arming time and the
+       largest RF input are not given.
+     - integration
+     - Open. Datasheet rows from the logic and strong-bit benches.
+     - none yet (pending row ``datasheet-integration``)
+   * - V1
+     - A 64-sample window spans 78.4 us with the clock 2% fast, so 0x95
+       matches 0xB5 in about a third of the phases; 0x90, 0xA0 and 0xA8
+       are matched by a flip shifted by whole bits.
+     - false wake on a flipped code
+     - Open. WAKE after three consecutive matching clocks, the safe codes
+       computed over all 128.
+     - none yet (pending row ``sliding-correlator``)
+   * - V2
+     - RX_N already rises 3.25 us after the end of a -45 dBm bit at
+       slow_cold, so a release row of 2.5 us cannot be met, and the frame
+       starts one rise delay after the carrier.
+     - row unreachable
+     - The row is on the lengthening, the release delay less the rise
+       delay of the same bit, at most 3.0 us at every corner and level.
+     - release bench at every corner (rows ``release_weak`` and
+       ``release_strong``), in CI, @RELRUN@
+   * - V3
+     - Once the hold switches are off, READY's swing lands whole on INN or
+       INP, so a 0.15 mV row with 5 aF more is out of reach whatever the
+       switches do.
+     - row unreachable
+     - INN and INP are shielded from READY by construction (case L2). The
+       hold shift is tested with 1 aF more on either side, and judged in
+       use as the signed trim error plus the same sample's signed shift.
+       INN carries XDN, a copy of XRP's gate load, so that both input nodes
+       have the same capacitance, and three unit capacitors load AMP to
+       VSS against READY's kick through XSN (failure note on the input
+       balance).
+     - powerup_coupled bench at every corner (row
+       ``hold_shift_coupled``) and trim bench over 20 samples (row
+       ``trip_in_use``), in CI, @HOLDRUN@
+   * - V4
+     - With XRP's well on VREF, a 0.25 V overload drives INP 0.22 V up and
+       forward biases XRP's source, 2.7 mV at AMP at fast_hot against the
+       2 mV row.
+     - overload row missed
+     - XRP's well on VREF together with the input limit XML, chosen from
+       eight candidates of well and limit run with the overload bench at
+       fast_hot (failure note on the stage's input limit).
+     - overload bench at every corner (row ``overload_recovery``), in CI,
+       @OVLRUN@
+   * - V5
+     - A whole-chain strong bit needs reltol 1e-5 for a true baseline,
+       about 29 minutes a corner, and the replica fault reruns the model
+       bench two deep.
+     - CI past 30 minutes or a false figure
+     - The release is measured in CI on the stage and comparator through
+       the detector's output impedance at reltol 1e-4. The chain at
+       -20 dBm and the model's strong levels are open.
+     - CI wall-clock in the README (@CITIME@); pending rows
+       ``strong-chain`` and ``model-in-use``

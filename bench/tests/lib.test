@@ -49,7 +49,7 @@ test header-2 {temperature and supply are replaced, the rest kept} -setup {
     bench::header temp 27 vdd 2.8
 } -cleanup {
     unset ::env(SIGNOFF_HEADER)
-} -result ".lib models.lib mos_ss\n.option seed=1\n.param vlogic=1.08\n\n.temp 27\n.param vdd=2.8\n"
+} -result ".lib models.lib mos_ss\n.option seed=1\n.param vlogic=1.08\n\n.temp 27\n.param vdd=2.8\n.include [file join $bench::root bench gmin.inc]\n"
 
 test param-1 {a corner parameter is read from the header} -setup {
     set ::env(SIGNOFF_HEADER) [file join $cases header.spice]
@@ -130,9 +130,15 @@ test junctions-7 {run_deck refuses such a deck before ngspice runs} -body {
     bench::run_deck [file join $cases junctions_absent.sp]
 } -returnCodes error -match glob -result {bench: *junctions_absent.sp: no instance of dw_junctions*}
 
-test junctions-8 {the cell file of the project holds the junctions and gmin} -body {
+test junctions-8 {the project's junction file and the benches' gmin pass} -body {
     set text [bench::slurp [file join $bench::root cells dw_junctions.spice]]
+    append text \n [bench::slurp [file join $bench::root bench gmin.inc]]
     bench::junction_faults "xfb detp detn inp inn amp vref ready 0 dw_feedback\nxj inp inn amp vref dw_junctions\n$text"
 } -result {}
+
+test junctions-9 {the junction file alone sets no gmin} -body {
+    set text [bench::slurp [file join $bench::root cells dw_junctions.spice]]
+    bench::junction_faults "xfb detp detn inp inn amp vref ready 0 dw_feedback\nxj inp inn amp vref dw_junctions\n$text"
+} -result {{no gmin setting}}
 
 cleanupTests

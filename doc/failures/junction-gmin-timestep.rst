@@ -23,12 +23,21 @@ gmin (S)  powerup_late slow_cold  powerup_coupled fast_hot
 ========  ======================  ====================
 
 The failure does not follow gmin in order, so it is the solver's step
-control near the diodes' zero bias, not a physical effect. gmin is now
-1e-16 S. The five power-up benches (powerup, powerup_f0, powerup_late,
-powerup_trimmed, powerup_coupled) then ran at tt, slow_cold and fast_hot
-with every row met (scratch runs, core extracted). At rest the junctions
-sit within about 1.5 mV of zero bias and in an overload within 0.14 V, so
-1e-16 S passes at most 14 aA, still below the 0.1 fA that moves INP by
-0.1 mV. A later change that moves the power-up's step control can bring
-the stop back: the bench then fails, and the value is not to be raised
-past 1e-16 without the same reckoning.
+control near the diodes, not a physical effect. The first whole run at
+1e-16 (``.ci/run`` on commit 813401f, core extracted) then stopped
+``powerup_coupled`` at fast_hot again, at 65 us, after the comparator's
+clamp had come in, and the current bench at tt at a correlator node: the
+``.options gmin`` in the junction file came first in every deck, and
+ngspice takes the first, so it had also replaced the current bench's own
+1e-11 for the standard cells.
+
+gmin is now each bench's. The benches that hold the stage's femtoampere
+nodes from a held operating point (settle, overload, loop, noise, psr, the
+feedback bench, and every command bench through ``bench::header``) include
+``bench/gmin.inc``, 1e-16 S. At rest the junctions sit within about 1.5 mV
+of zero bias and in an overload within 0.14 V, so it passes at most 14 aA,
+below the 0.1 fA that moves INP by 0.1 mV. The five power-up benches run
+from 0 V at the default 1e-12 S and say why in the deck: the hold switches
+short INP and INN until READY, and in the 20 us after, with each junction
+within 0.2 mV of zero bias, 0.2 fA moves INP by 10 nV. The current bench
+keeps its 1e-11 S.
