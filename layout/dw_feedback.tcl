@@ -251,6 +251,12 @@ if {[catch {
     feedback::twin_stack 24 8 2 5
     feedback::twin_wire metal2 0.4 24 8 24 $bottom
 
+    # VREF shield on Metal3 between the AMP wire and the INN unit below XCFN
+    # and the INN link. Without it that wire added about 0.1 fF to Cf.
+    feedback::twin metal3 23.0 -3.95 25.0 7.5
+    feedback::twin_wire metal3 0.4 20 0 24 0
+    feedback::twin_via m3contact 20 0
+
     # INN and INP links between the parts of each half, below row 0; INN on
     # Metal4, INP on Metal3 at another height, so that they never overlap
     set inn_link -3.55
@@ -359,9 +365,9 @@ if {[catch {
         feedback::side_via $side m2contact -5.47 [expr {$y - 2.5}]
     }
 
-    # drains on INN and INP joined 1.45 um above the wells, whose fringe to a
+    # drains on INN and INP joined 2.25 um above the wells, whose fringe to a
     # join over them added 0.3 fF to Cf
-    set join [expr {$y + 2.4}]
+    set join [expr {$y + 3.2}]
     foreach side {1 -1} {
         feedback::side_rect $side metal1 -5.21 [expr {$join - 0.13}] 3.13 [expr {$join + 0.13}]
         feedback::side_rect $side metal1 2.87 [expr {$y - 0.13}] 3.13 [expr {$join + 0.13}]
