@@ -26,11 +26,13 @@ xcorr clk rst_n rx_n vddl 0 vddl vddl 0 vddl 0 vddl wake strobe
 
 * The standard cells stop the sparse solver with 'timestep too small' at
 * clock edges, and KLU with gear or with trapezoidal integration alone at a
-* falling edge too. KLU, trapezoidal integration and gmin 1e-11 ran through
-* until the hold switches became single devices; since then only a reltol of
-* 1e-3 as well runs through. gmin's 28 pA a junction at 2.8 V is far below
-* the microamperes measured.
-.options klu method=trap gmin=1e-11 reltol=1e-3
+* falling edge too. KLU, trapezoidal integration, reltol 1e-3 and gmin 1e-11
+* ran through until the comparator's clamp and the redrawn stage came in;
+* since then only gmin 1e-10 runs through (failure note on gmin in the
+* power-up runs). gmin's 280 pA a junction at 2.8 V is far below the
+* microamperes measured, and it adds to them, so the
+* figure is an upper bound.
+.options klu method=trap gmin=1e-10 reltol=1e-3
 
 .control
 * the junctions on INP and INN and their gmin; a deck without them stops here

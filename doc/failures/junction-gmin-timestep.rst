@@ -41,3 +41,13 @@ from 0 V at the default 1e-12 S and say why in the deck: the hold switches
 short INP and INN until READY, and in the 20 us after, with each junction
 within 0.2 mV of zero bias, 0.2 fA moves INP by 10 nV. The current bench
 keeps its 1e-11 S.
+
+The current bench, which takes the correlator's gate netlist on the kit's
+standard cells, then still stopped at tt at a correlator node with its own
+1e-11 S, after the comparator's clamp and the redrawn stage had come in.
+Scratch runs of that deck gave: a 5 ns maximum step, stopped at 27.8 us;
+gear in place of trapezoidal integration, stopped at 9.7 us; the sparse
+solver in place of KLU, stopped at 2.8 us; gmin 1e-10 S, ran through with
+2.71 uA. The bench now runs at 1e-10 S. Its gmin current flows across every
+junction of the standard cells and the analog blocks and adds to the
+supply current, so the figure is an upper bound.

@@ -86,3 +86,8 @@ are AMP, and they faced XSP's gate about 5 um away. With the Metal1 from
 XRP's gate to INP cut in a scratch copy of that layout, Magic gave 7.21 aF
 on INP against 7.20 aF on INN. The difference came from the circuit, not
 the wiring, and it is gone once XRP's gate is beyond the halo.
+
+The drawing was changed after attempt 3 to bring the gain error back under
+its limit: the drain join now sits 2.25 um above the wells and a VREF strip
+covers AMP's wire from XCFN, which gives 0.948 fF from AMP to INN (failure
+note on the junctions' capacitance beside Cf).

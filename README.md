@@ -332,6 +332,28 @@ code lowers it by 1.6 mV. The production trim holds the part at 27 C and
 input plus half a code step, and searches for the lowest code that trips,
 in at most six trials.
 
+INP and INN are held only by the pseudo-resistors, which pass femtoamperes,
+so every junction on them sets their rest level. No n-well sits on either
+node: XRP's well is on VREF and XRN's and the hold switches' wells are on
+AMP and VREF, so the p+ diffusions that remain on INP and INN sit within a
+few millivolts of zero bias at rest. Neither the PSP model nor Magic's
+extraction gives these junctions their leakage, so every bench that holds
+dw_feedback adds the kit's p+ to n-well diode (dpantenna) at the drawn area
+and perimeter of each diffusion (`cells/dw_junctions.spice`) and runs at a
+gmin of 1e-16 S. A bench without the diodes or the gmin stops with a
+message naming what is missing.
+
+A strong carrier would drive the stage into its rail and INP 0.22 V above
+VREF, which forward biases XRP's source against its well. An input-side
+limit prevents both. XML, an nMOS from DETP to DETN with its gate on AMP,
+sinks DETP's excess current once AMP is about 0.5 V above rest, so a
+-20 dBm carrier leaves DETP minus DETN near 70 mV, AMP off its rail and INP
+within 0.14 V of VREF. At rest XML conducts picoamperes and takes about 1%
+of the -45 dBm signal at fast_hot. In dw_comparator a clamp keeps the
+preamplifier's node NB about 0.2 V above its balanced level under a strong
+carrier instead of at VBAT, so the comparator releases sooner after a
+strong bit.
+
 ## Model
 
 `model/dw_chain.sv` is a real-number model of the chain from the RF source
