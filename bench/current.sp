@@ -30,8 +30,8 @@ xcorr clk rst_n rx_n vddl 0 vddl vddl 0 vddl 0 vddl wake strobe
 * ran through until the comparator's clamp and the redrawn stage came in;
 * since then only gmin 1e-10 runs through (failure note on gmin in the
 * power-up runs). gmin's 280 pA a junction at 2.8 V is far below the
-* microamperes measured, and it adds to them, so the
-* figure is an upper bound.
+* microamperes measured, and it adds to them, so the figure is an upper
+* bound.
 .options klu method=trap gmin=1e-10 reltol=1e-3
 
 .control

@@ -40,6 +40,10 @@ foreach line [lrange $lines 1 end] {
     }
     if {$part eq "circuit"} {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            # bench::header carries the benches' gmin
+            if {$path eq "gmin.inc"} {
+                continue
+            }
             if {![regexp {^\.\./cells/(dw_\w+)\.spice$} $path -> cell]} {
                 error "settled_op: $source includes $path, which is not one of the cells or their junctions"
             }

@@ -517,7 +517,7 @@ INP and INN are held only by the pseudo-resistors, which pass femtoamperes,
 so no n-well sits on either node, and the p+ diffusions that remain on them
 rest within a few millivolts of zero bias. Every bench that holds the stage
 adds the kit's p+ to n-well diode at the drawn area and perimeter of each
-of these diffusions and runs at a gmin of 1e-16 S, because neither the MOS
+of these diffusions and runs at a gmin of 1e-15 S, because neither the MOS
 model nor the extraction gives them their leakage.
 
 An input-side limit (an nMOS from DETP to DETN with its gate on AMP) sinks

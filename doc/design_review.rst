@@ -339,7 +339,7 @@ listed in ``signoff/pending``.
      - XRP's well is on VREF, so no n-well sits on INP or INN. Every bench
        that holds dw_feedback adds the kit's dpantenna diode for each p+
        diffusion on INP and INN at its drawn area and perimeter
-       (``cells/dw_junctions.spice``) with gmin at 1e-16 S, and fails
+       (``cells/dw_junctions.spice``) with gmin at 1e-15 S, and fails
        without them (failure notes on the stage's input limit and on gmin
        in the power-up runs).
      - settle bench at every corner with the junctions in the netlist

@@ -34,9 +34,7 @@ ngspice takes the first, so it had also replaced the current bench's own
 gmin is now each bench's. The benches that hold the stage's femtoampere
 nodes from a held operating point (settle, overload, loop, noise, psr, the
 feedback bench, and every command bench through ``bench::header``) include
-``bench/gmin.inc``, 1e-16 S. At rest the junctions sit within about 1.5 mV
-of zero bias and in an overload within 0.14 V, so it passes at most 14 aA,
-below the 0.1 fA that moves INP by 0.1 mV. The five power-up benches run
+``bench/gmin.inc``, first at 1e-16 S. The five power-up benches run
 from 0 V at the default 1e-12 S and say why in the deck: the hold switches
 short INP and INN until READY, and in the 20 us after, with each junction
 within 0.2 mV of zero bias, 0.2 fA moves INP by 10 nV. The current bench
@@ -51,3 +49,10 @@ solver in place of KLU, stopped at 2.8 us; gmin 1e-10 S, ran through with
 2.71 uA. The bench now runs at 1e-10 S. Its gmin current flows across every
 junction of the standard cells and the analog blocks and adds to the
 supply current, so the figure is an upper bound.
+
+The next whole run (``.ci/run`` on commit a0dcf4c) stopped the model
+bench's 2 ms stage run at tt at 1e-16 S, at 12.9 us, in the dparea diode of
+INP's junction, a deck that had run at 1e-16 on the commit before. The same
+deck ran through at 1e-15, 1e-14, 1e-13 and 1e-12 S (scratch runs), so
+``bench/gmin.inc`` now gives 1e-15 S: 1.5 aA across a junction at rest, and
+1.5 uV at AMP after an overload from INN's junctions to AMP.

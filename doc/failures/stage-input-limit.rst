@@ -11,7 +11,7 @@ strong bit also kept RX_N low for about 5 us after the carrier had gone.
 The well and an input-side limit were chosen together. Every figure below
 comes from scratch runs of this branch with dw_feedback simulated from its
 schematic (its layout is not redrawn yet), the OTA extracted, and the
-junctions of ``cells/dw_junctions.spice`` at gmin 1e-18 (1e-16 since, see
+junctions of ``cells/dw_junctions.spice`` at gmin 1e-18 (1e-15 since, see
 the failure note on gmin in the power-up runs). The overload bench
 models the detector by 300 kohm of rhigh, and the release bench by the
 drawn detector's output impedance at the corner.

@@ -340,7 +340,8 @@ few millivolts of zero bias at rest. Neither the PSP model nor Magic's
 extraction gives these junctions their leakage, so every bench that holds
 dw_feedback adds the kit's p+ to n-well diode (dpantenna) at the drawn area
 and perimeter of each diffusion (`cells/dw_junctions.spice`) and runs at a
-gmin of 1e-16 S. A bench without the diodes or the gmin stops with a
+gmin of 1e-15 S (1e-12 S in the runs from a supply ramp, where the
+femtoamperes do not count). A bench without the diodes or the gmin stops with a
 message naming what is missing.
 
 A strong carrier would drive the stage into its rail and INP 0.22 V above
