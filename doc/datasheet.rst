@@ -231,278 +231,258 @@ ranges on the schematic of commit 3356699, and every row was met there
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/dogwatch.toml`` and
-names its source and run. A run is named by the commit whose CI run made it.
-The schematic figures come from the CI run of commit abdb7c1. The extracted
-ones come from the CI run of commit cc75b78, with dw_detector, dw_feedback
-and dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
-dw_comparator simulated from their schematics. Both runs ended SIGNOFF OPEN.
-A model figure comes from the real-number model of the chain, built at
-each corner by the model bench from runs of the extracted core, and, like
-the logic and flow figures, comes from the CI run of commit 0b225c4.
+Every figure below comes from ``signoff run signoff/dogwatch.toml`` in the
+CI run of commit e85d08f, which ended SIGNOFF OPEN with every miss in
+``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
+dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
+dw_comparator simulated from their schematics. The startup and threshold
+benches hold no drawn block, so their figures are schematic. A model
+figure comes from the real-number model of the chain, built at each corner
+by the model bench from runs of the extracted core. The first version's
+figures are in the same tables of the CI runs of commits abdb7c1
+(schematic) and cc75b78 and 0b225c4 (extracted).
 
-.. list-table:: Rows of the specification
+.. list-table:: Rows of the specification (CI run of e85d08f)
    :header-rows: 1
-   :widths: 30 8 18 14 14 14
+   :widths: 30 8 12 14 14 14
 
    * - Row
      - Limit
-     - Source (run)
+     - Source
      - tt
      - slow_cold
      - fast_hot
    * - -45 dBm burst of bits 1 then 0 after trim, bit errors
      - 0
-     - schematic (abdb7c1)
-     - 0
-     - 0
-     - 0
-   * -
-     -
-     - extracted (cc75b78)
+     - extracted
      - 0
      - 0
      - 0
    * - Wake code wakes and its eight one-bit flips do not at -45 dBm, trials in error
      - 0
-     - model (0b225c4)
+     - model
      - 0
      - 0
      - 0
    * - Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF
      - 0
-     - schematic (abdb7c1)
-     - 0
-     - 0
-     - 0
-   * -
-     -
-     - extracted (cc75b78)
+     - extracted
      - 0
      - 0
      - 0
    * - Settling to 1% of a 0.2 V output step into the comparator (us)
      - 5 max
-     - schematic (abdb7c1)
+     - extracted
      - 2.91
-     - 4.23
-     - 1.83
-   * -
-     -
-     - extracted (cc75b78)
-     - 3.02
-     - 4.39
-     - 1.90
+     - 4.24
+     - 1.81
    * - Phase margin of the baseband stage (deg)
      - 60 min
-     - schematic (abdb7c1)
-     - 95.9
-     - 97.5
-     - 92.7
-   * -
-     -
-     - extracted (cc75b78)
-     - 91.3
-     - 92.1
+     - extracted
      - 89.0
+     - 90.7
+     - 85.7
    * - Reference current within 5% of final after a 10 us ramp (us)
      - 50 max
-     - schematic (abdb7c1)
-     - 21.0
-     - 32.6
-     - 17.6
-   * -
-     -
-     - extracted (cc75b78)
+     - schematic
      - 21.0
      - 32.6
      - 17.6
    * - Rising trip point against target after trim, worst of 20 mismatch samples (mV)
      - 1.5 max
-     - schematic (abdb7c1)
-     - 1.01 (sample 5)
-     -
-     -
-   * -
-     -
-     - extracted (cc75b78)
-     - 1.06 (sample 20)
+     - extracted
+     - 0.87 (sample 12)
      -
      -
    * - Trip point sigma before trim (mV, printed)
-     -
-     - schematic (abdb7c1)
-     - 3.96
-     -
-     -
-   * -
-     -
-     - extracted (cc75b78)
-     - 3.35
+     - 
+     - extracted
+     - 3.31
      -
      -
    * - Current from both rails at 2.8 V and 27 C (uA)
      - 6 max
-     - schematic (abdb7c1)
-     - 2.68
-     -
-     -
-   * -
-     -
-     - extracted (cc75b78)
-     - 2.60
+     - extracted
+     - 2.66
      -
      -
    * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
      - 1 max
-     - model (0b225c4)
-     - 0.34
+     - model
      - 0.28
-     - 0.32
+     - 0.23
+     - 0.34
    * - Sensitivity, lowest RF level that wakes (dBm, stretch)
-     - -50 max
-     - model (0b225c4)
      - -50
-     - -52
-     - -50
+     - model
+     - -51
+     - -51
+     - -49
    * - Supply rejection at 100 kHz (dB, stretch)
      - 40 min
-     - schematic (abdb7c1)
-     - 36.7
-     - 36.6
-     - 39.0
-   * -
-     -
-     - extracted (cc75b78)
-     - 34.9
-     - 33.7
-     - 38.2
+     - extracted
+     - 33.9
+     - 32.8
+     - 37.0
    * - Noise at AMP, a .noise estimate (mV rms, stretch)
      - 1 max
-     - schematic (abdb7c1)
-     - 0.94
-     - 0.86
-     - 1.06
-   * -
-     -
-     - extracted (cc75b78)
-     - 0.94
-     - 0.86
-     - 1.06
+     - extracted
+     - 0.92
+     - 0.84
+     - 1.05
    * - Self-checking correlator bench around the model, failed checks
      - 0
-     - RTL and model (0b225c4)
+     - logic
      - 0
      -
      -
    * - Outputs unknown after reset in Icarus
      - 0
-     - RTL (0b225c4)
+     - logic
      - 0
      -
      -
    * - Worst setup slack of the routed correlator, slow and fast with 5% derate (ns)
      - 0 min
-     - routed netlist (0b225c4)
+     - flow
      - 998.75
      -
      -
    * - Worst hold slack of the routed correlator, slow and fast with 5% derate (ns)
      - 0 min
-     - routed netlist (0b225c4)
+     - flow
      - 0.117
      -
      -
    * - Detailed-route violations of the correlator
      - 0
-     - routed netlist (0b225c4)
+     - flow
      - 0
      -
      -
 
-The two stretch rows of supply rejection and of noise at fast_hot are
-missed, and the sign-off lists them as open. The current and the trim rows
+The stretch rows of supply rejection, of noise at fast_hot and of the
+model's sensitivity at fast_hot are missed, and the sign-off lists them as
+open. The current and the trim rows
 are specified at tt alone. Logic and flow rows have no process corner, since
 the flow script times the slow and fast libraries itself.
 
 The project holds the design to further rows of its own.
 
-.. list-table:: Design rows, schematic (abdb7c1) / extracted (cc75b78)
+.. list-table:: Design rows (CI run of e85d08f)
    :header-rows: 1
-   :widths: 40 8 14 14 14
+   :widths: 34 8 12 14 14 14
 
    * - Row
      - Limit
+     - Source
      - tt
      - slow_cold
      - fast_hot
    * - VTH minus the peak of AMP under the 50 mV ripple (mV)
      - 2 min
-     - 3.96 / 3.88
-     - 3.63 / 3.52
-     - 4.39 / 4.35
+     - extracted
+     - 5.84
+     - 5.90
+     - 5.84
    * - Comparator toggles with the ripple doubled to 100 mV
      - 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - extracted
+     - 0
+     - 0
+     - 0
    * - AMP 20 us after READY rises against READY held low, whole chain (mV)
      - 0.15
-     - 0.070 / 0.050
-     - 0.038 / 0.036
-     - 0.141 / 0.118
+     - extracted
+     - 0.017
+     - 0.006
+     - 0.024
+   * - The same with 1 aF more from READY to INN or to INP, the worse (mV)
+     - 0.15
+     - extracted
+     - 0.086
+     - 0.052
+     - 0.101
+   * - Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV)
+     - 1.5
+     - extracted
+     - 0.79 (sample 12)
+     -
+     -
    * - AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV)
      - 2
-     - 0.005 / 0.046
-     - 0.070 / 0.185
-     - 0.971 / 0.828
+     - extracted
+     - 0.054
+     - 0.005
+     - 0.640
+   * - RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us)
+     - 3.0
+     - extracted
+     - 1.24
+     - 1.78
+     - 0.73
+   * - RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us)
+     - 3.0
+     - extracted
+     - 2.55
+     - 3.23
+     - 1.76
    * - Input resistance at 403 MHz (kohm)
      - 50 min
-     - 317 / 174
-     - 405 / 195
-     - 226 / 151
+     - extracted
+     - 173
+     - 193
+     - 150
    * - Share of RFIN at the signal gate
      - 0.9 min
-     - 0.943 / 0.930
-     - 0.949 / 0.938
-     - 0.934 / 0.919
+     - extracted
+     - 0.934
+     - 0.942
+     - 0.923
    * - Largest threshold step between adjacent codes (mV)
      - 2
-     - 1.61 / 1.61
-     - 1.65 / 1.65
-     - 1.60 / 1.60
+     - schematic
+     - 1.61
+     - 1.65
+     - 1.60
    * - Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV)
      - 2
-     - 1.81 / 1.81
+     - schematic
+     - 1.81
      -
      -
    * - False wakes during a supply ramp, CODE 0xFF / 0xF0
      - 0
+     - extracted
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0
      - 0
+     - extracted
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - Cell up first and VDDL later, false wakes and carrier seen
      - 0
+     - extracted
      - 0 / 0
      - 0 / 0
      - 0 / 0
-   * - AMP minus VREF at rest (mV)
+   * - AMP minus VREF at rest, junctions on INP and INN included (mV)
      - 10
-     - 0.92 / 1.08
-     - 0.99 / 1.12
-     - 1.24 / 1.41
+     - extracted
+     - 0.25
+     - 0.19
+     - 0.39
 
-Whether the chain still wakes 0.5 ms after a -20 dBm, 80 us overload is not
-recorded yet, because the run needs reltol 1e-5 and about 8 hours of one
+The lengthening after a 0.25 V step misses its 3.0 us at slow_cold and is
+listed as open, with its three recorded attempts. Whether the chain still
+wakes 0.5 ms after a -20 dBm, 80 us overload is not recorded yet, because the run needs reltol 1e-5 and about 8 hours of one
 core a corner. The stage-level overload row above is met. A run of the
-burst bench's chain at -20 dBm (tt, core extracted, reltol 1e-4) decided
-bits 1 then 0 correctly, with AMP at the rail 1.90 V above rest and RX_N
-released 5.4 us after the carrier ended.
+burst bench's chain at -20 dBm (tt, core extracted, reltol 1e-4) on the
+first version, without the input limit, decided bits 1 then 0 correctly, with AMP at the rail 1.90 V above rest and RX_N released
+5.4 us after the carrier ended.
 
 Baseband stage
 --------------
@@ -729,14 +709,18 @@ a frame, and its reset test fails on any unknown output.
 Current by block
 ----------------
 
-The current bench gives 2.60 uA from both rails at tt with the core
-extracted (2.09 uA from the cell and 0.51 uA from VDDL). The block figures
+The current bench gives 2.66 uA from both rails at tt with the core
+extracted (2.19 uA from the cell and 0.48 uA from VDDL, CI run of commit
+e85d08f). It runs at a gmin of 1e-10 S, whose current adds to the figure,
+so the figure is an upper bound. The block figures
 come from hand runs of each block's schematic at tt. The detector ran with
 an ideal 50 nA bias in place of dw_reference, and the correlator as its gate
 netlist on the kit's transistors with the clock running. These runs predate
 the output diode of dw_ota, whose current is taken from the sizing and was
-not run on its own. The block figures add up to 2.26 uA, and the
-difference from the bench has not been traced.
+not run on its own. The comparator's figure adds the 10 nA of its clamp,
+from two scratch runs of the current bench with and without it. The block
+figures add up to 2.27 uA, and the difference from the bench has not been
+traced.
 
 .. list-table::
    :header-rows: 1
@@ -754,7 +738,7 @@ difference from the bench has not been traced.
    * - dw_threshold
      - 0.20 uA
    * - dw_comparator
-     - 0.16 uA
+     - 0.17 uA
    * - dw_correlator
      - 0.11 uA from VDDL, idle
 
@@ -764,7 +748,9 @@ Layout
 dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
 in ``layout/`` from the kit's device generators, and every bench simulates
 their extracted layout. Each has its own analog sign-off, which passed with
-DRC and LVS clean in the CI run of commit cc75b78. dw_reference,
+DRC and LVS clean in the CI run of commit e85d08f. The kit's KLayout
+antenna deck runs on each of them as a row of that sign-off, and found no
+violation; no density deck runs on these cells. dw_reference,
 dw_threshold and dw_comparator are not drawn yet, and the correlator is
 routed on its own by the flow bench, not yet joined to the analog layout.
 
@@ -776,23 +762,27 @@ routed on its own by the flow bench, not yet joined to the analog layout.
      - Area (um^2)
      - Matching
    * - dw_detector
-     - 2186
+     - 2250
      - arm transistors as four 4/1 um fingers A B B A between two dummies,
-       current sinks likewise, the two coupling capacitors side by side
-       between dummy plates, the two 96 um gate resistors as nine mirrored
-       strips each between dummy strips
+       current sinks likewise, the two coupling capacitors mirrored side by
+       side between dummy plates with both gates on the upper plates, the
+       two 96 um gate resistors as nine mirrored strips each between dummy
+       strips, VSS bars between BN and the equal DETP and DETN bars
    * - dw_feedback
-     - 4703
-     - 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a
-       common-centroid 4 x 6 core inside a ring of 24 dummies, every dummy
-       on VREF, READY kept 8 um from every input-node shape
+     - 5947
+     - 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8
+       core inside a ring of 26 dummies on VREF, the P half the mirror image
+       of the N half, Cf point-symmetric about the Cin centre, the inputs
+       side by side on the edge that faces dw_ota, READY outside the ring
+       and shielded from INN and INP at the hold switches
    * - dw_ota
-     - 2268
+     - 2591
      - input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well,
-       load mirror as six rows D A B B A D, the 112.6 um zero resistor as
-       eight strips in series
+       load mirror as six rows D A B B A D, the output mirror and its five
+       0.4 um fingers as ten rows on one centroid, the 112.6 um zero
+       resistor as eight strips in series
 
-.. list-table:: Rows of each drawn block, extracted (cc75b78)
+.. list-table:: Rows of each drawn block, extracted (CI run of e85d08f)
    :header-rows: 1
 
    * - Block
@@ -804,29 +794,41 @@ routed on its own by the flow bench, not yet joined to the analog layout.
    * - dw_detector
      - share of RFIN at the signal gate, 403 MHz
      - 0.9 min
-     - 0.930
-     - 0.937
-     - 0.921
+     - 0.934
+     - 0.941
+     - 0.926
    * - dw_feedback
      - closed-loop gain Cin over Cf against 10 (%)
      - 2
-     - 0.027
-     - 0.052
-     - 0.009
+     - 1.61
+     - 1.48
+     - 1.78
+   * - dw_feedback
+     - READY to INN and to INP in the extracted layout (aF)
+     - 0.5
+     - 0.000 and 0.000
+     -
+     -
    * - dw_ota
      - open-loop gain at 1 Hz (dB)
      - 66 min
-     - 103.3
-     - 104.2
-     - 101.6
+     - 103.0
+     - 103.7
+     - 101.4
    * - dw_detector, dw_feedback, dw_ota
      - largest distance from N+ to a substrate tie, LU.b (um)
      - 20
-     - 6.84, 0 and 4.50
+     - 6.84, 3.00 and 4.50
      -
      -
    * - dw_detector, dw_feedback, dw_ota
      - pairs of shapes closer than the wide-metal space allows
+     - 0
+     - 0
+     -
+     -
+   * - dw_detector, dw_feedback, dw_ota
+     - violations of the kit's antenna deck
      - 0
      - 0
      -

@@ -5,7 +5,7 @@ SoC on IHP SG13G2. It detects an 8-bit on-off keyed wake-up code on the
 403 MHz telemetry carrier at -45 dBm and 100 kb/s and asserts `WAKE` when the
 code set on its pins arrives. The analog chain runs from the lithium-iodine
 cell (2.0 to 2.8 V) on sg13_hv devices, rhigh, rsil and cap_cmim, and draws
-about 2.6 uA at typical. The correlator and the comparator's output inverter
+about 2.7 uA at typical. The correlator and the comparator's output inverter
 run from the SoC's always-on 1.2 V rail. The detector and the baseband
 stage (dw_detector, dw_feedback, dw_ota) are drawn in Magic and simulated
 from their extracted layout; the other analog blocks are still schematics.
@@ -31,119 +31,110 @@ OpenROAD flow.
 
 ## Results
 
-Each cell gives the schematic figure, then the figure with dw_detector,
-dw_feedback and dw_ota extracted (capacitance only), with dw_reference,
-dw_threshold and dw_comparator still simulated from their schematics, as
-signoff's notes say. The schematic figures are from the
-`signoff run signoff/dogwatch.toml` of the CI run of commit abdb7c1, and the
-extracted ones from that of the CI run of commit cc75b78, both on
-2026-12-25 and both SIGNOFF OPEN. The CI runs of commits a712c87 and
-0b225c4 gave the same extracted figures to the digits shown. The L-match
-was retuned on the extracted input for the second set, so RFIN differs
-between the two. The model, logic and flow rows follow in a table of their
-own.
+Every figure below comes from `signoff run signoff/dogwatch.toml` in the CI
+run of commit e85d08f (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-26), which ended SIGNOFF OPEN with every miss in `signoff/pending`.
+"extracted" means dw_detector, dw_feedback and dw_ota simulated from their
+extracted layout (capacitance only) with dw_reference, dw_threshold and
+dw_comparator from their schematics, as signoff's notes say; the startup
+and threshold benches hold no drawn block, so their figures are schematic.
+Model figures come from the real-number model that the model bench builds
+at each corner from runs of the extracted core, and logic and flow figures
+have no corner. The first version's figures are in the same tables of the
+CI runs of commits abdb7c1 (schematic), cc75b78 and 0b225c4 (extracted).
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| burst, bits 1 then 0 at -45 dBm after trim (bit errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| ripple, comparator toggles | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| ripple, VTH minus the peak of AMP under 50 mV (mV) | 2 min | 3.96 / 3.88 | 3.63 / 3.52 | 4.39 / 4.35 |
-| ripple doubled to 100 mV, comparator toggles | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| settling to 1% of 0.2 V (us) | 5 | 2.91 / 3.02 | 4.23 / 4.39 | 1.83 / 1.90 |
-| phase margin (deg) | 60 min | 95.9 / 91.3 | 97.5 / 92.1 | 92.7 / 89.0 |
-| reference current within 5% after a 10 us ramp (us) | 50 | 21.0 / 21.0 | 32.6 / 32.6 | 17.6 / 17.6 |
-| trim error over 20 mismatch samples, worst (mV) | 1.5 | 1.01 (sample 5) / 1.06 (sample 20) | | |
-| trip point sigma before trim (mV, printed) | | 3.96 / 3.35 | | |
-| hold shift: AMP 20 us after READY against READY held (mV) | 0.15 | 0.070 / 0.050 | 0.038 / 0.036 | 0.141 / 0.118 |
-| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step (mV) | 2 | 0.005 / 0.046 | 0.070 / 0.185 | 0.971 / 0.828 |
-| current from both rails (uA) | 6 | 2.68 / 2.60 | | |
-| input resistance at 403 MHz (kohm) | 50 min | 317 / 174 | 405 / 195 | 226 / 151 |
-| gate ratio | 0.9 min | 0.943 / 0.930 | 0.949 / 0.938 | 0.934 / 0.919 |
-| largest threshold step (mV) | 2 | 1.61 / 1.61 | 1.65 / 1.65 | 1.60 / 1.60 |
-| largest threshold step over 20 mismatch samples, 3 sigma (mV) | 2 | 1.81 / 1.81 | | |
-| false wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| carrier seen after a supply ramp, CODE 0xFF / 0xF0 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| cell up first, VDDL later: false wakes and carrier seen | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| AMP minus VREF at rest (mV) | 10 | 0.92 / 1.08 | 0.99 / 1.12 | 1.24 / 1.41 |
-| supply rejection at 100 kHz (dB, stretch) | 40 min | 36.7 / 34.9 | 36.6 / 33.7 | 39.0 / 38.2 |
-| noise at AMP, a .noise estimate (mV rms, stretch) | 1 | 0.94 / 0.94 | 0.86 / 0.86 | 1.06 / 1.06 |
+| Row | Limit | Source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| -45 dBm burst of bits 1 then 0 after trim, bit errors | 0 | extracted | 0 | 0 | 0 |
+| Wake code wakes and its eight one-bit flips do not at -45 dBm, trials in error | 0 | model | 0 | 0 | 0 |
+| Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF | 0 | extracted | 0 | 0 | 0 |
+| Settling to 1% of a 0.2 V output step into the comparator (us) | 5 max | extracted | 2.91 | 4.24 | 1.81 |
+| Phase margin of the baseband stage (deg) | 60 min | extracted | 89.0 | 90.7 | 85.7 |
+| Reference current within 5% of final after a 10 us ramp (us) | 50 max | schematic | 21.0 | 32.6 | 17.6 |
+| Rising trip point against target after trim, worst of 20 mismatch samples (mV) | 1.5 max | extracted | 0.87 (sample 12) |  |  |
+| Trip point sigma before trim (mV, printed) |  | extracted | 3.31 |  |  |
+| Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.66 |  |  |
+| Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB) | 1 max | model | 0.28 | 0.23 | 0.34 |
+| Sensitivity, lowest RF level that wakes (dBm, stretch) | -50 | model | -51 | -51 | -49 |
+| Supply rejection at 100 kHz (dB, stretch) | 40 min | extracted | 33.9 | 32.8 | 37.0 |
+| Noise at AMP, a .noise estimate (mV rms, stretch) | 1 max | extracted | 0.92 | 0.84 | 1.05 |
+| Self-checking correlator bench around the model, failed checks | 0 | logic | 0 |  |  |
+| Outputs unknown after reset in Icarus | 0 | logic | 0 |  |  |
+| Worst setup slack of the routed correlator, slow and fast with 5% derate (ns) | 0 min | flow | 998.75 |  |  |
+| Worst hold slack of the routed correlator, slow and fast with 5% derate (ns) | 0 min | flow | 0.117 |  |  |
+| Detailed-route violations of the correlator | 0 | flow | 0 |  |  |
 
-The model rows come from the model bench (`bench/model.tcl`) at each corner,
-which simulates the blocks with the core extracted, takes the model's
-parameters from those runs and then runs the model with the correlator in
-Icarus. The logic and flow rows have no corner. All are from the CI run of
-commit 0b225c4.
+The project holds the design to further rows of its own.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| wake code and its eight one-bit flips at -45 dBm, trials in error (model) | 0 | 0 | 0 | 0 |
-| model against the extracted transistors, AMP for a -45 dBm bit (dB) | 1 | 0.34 | 0.28 | 0.32 |
-| sensitivity, lowest level that wakes in every trial (dBm, model, stretch) | -50 | -50 | -52 | -50 |
-| correlator bench around the model, failed checks | 0 | 0 | | |
-| outputs unknown after reset in Icarus | 0 | 0 | | |
-| worst setup slack of the routed correlator, slow and fast, 5% derate (ns) | 0 min | 998.75 | | |
-| worst hold slack of the routed correlator (ns) | 0 min | 0.117 | | |
-| detailed-route violations | 0 | 0 | | |
+| Row | Limit | Source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| VTH minus the peak of AMP under the 50 mV ripple (mV) | 2 min | extracted | 5.84 | 5.90 | 5.84 |
+| Comparator toggles with the ripple doubled to 100 mV | 0 | extracted | 0 | 0 | 0 |
+| AMP 20 us after READY rises against READY held low, whole chain (mV) | 0.15 | extracted | 0.017 | 0.006 | 0.024 |
+| The same with 1 aF more from READY to INN or to INP, the worse (mV) | 0.15 | extracted | 0.086 | 0.052 | 0.101 |
+| Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV) | 1.5 | extracted | 0.79 (sample 12) |  |  |
+| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV) | 2 | extracted | 0.054 | 0.005 | 0.640 |
+| RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us) | 3.0 | extracted | 1.24 | 1.78 | 0.73 |
+| RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us) | 3.0 | extracted | 2.55 | 3.23 | 1.76 |
+| Input resistance at 403 MHz (kohm) | 50 min | extracted | 173 | 193 | 150 |
+| Share of RFIN at the signal gate | 0.9 min | extracted | 0.934 | 0.942 | 0.923 |
+| Largest threshold step between adjacent codes (mV) | 2 | schematic | 1.61 | 1.65 | 1.60 |
+| Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV) | 2 | schematic | 1.81 |  |  |
+| False wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
+| Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
+| Cell up first and VDDL later, false wakes and carrier seen | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
+| AMP minus VREF at rest, junctions on INP and INN included (mV) | 10 | extracted | 0.25 | 0.19 | 0.39 |
 
-The current is 2.09 uA from the cell and 0.51 uA from VDDL (extracted). A
-first sign-off run of commit 6ed41f3, with the L-match of the schematic,
-gave 0.06 uA from VDDL over the same 26 to 30 us window with the same
-analog state (AMP 9 mV below VTH and RX_N high in both, from scratch reruns
-of both decks), and the difference was not traced further. The worst trim error (1.06 mV) plus the worst hold shift
-(0.12 mV) is 1.18 mV, within the 1.5 mV that the design review's case F1
-asks of their sum. The loop and noise benches take their operating point
-from nodesets of every node at the end of a 30 us settling run of the same
-circuit, and fail when READY is low there. The two stretch rows, supply
-rejection and the noise at fast_hot, are missed and listed in
-`signoff/pending`.
+The strong release misses its 3.0 us at slow_cold and is listed in
+`signoff/pending` with its three recorded attempts (failure notes on the
+stage's input limit and on the comparator's release after a strong bit):
+RX_N falls 1.80 us after the step begins and rises 5.03 us after it ends,
+of which AMP takes 3.88 us to fall back below VTH and the comparator
+1.15 us. The two stretch rows of supply rejection and the noise at
+fast_hot, and the model's sensitivity at fast_hot (-49 dBm against -50),
+are missed and listed there too. The current is 2.19 uA from the cell and
+0.48 uA from VDDL; the current bench runs at a gmin of 1e-10 S, whose
+current adds to the figure, so it is an upper bound. AMP minus VREF at rest
+is the settle bench's rest 36 to 40 us after READY, with the junctions on
+INP and INN in the netlist. A DC operating point of the stage did not
+converge at any corner (failure note on the rest level with the junctions),
+so the junctions' effect over seconds is not simulated; each of them sits
+within a few millivolts of zero bias at rest by construction.
 
-The burst bench also prints the levels of the chain at the peak of the
-burst (schematic / extracted, same runs).
+The release bench measures the drawn detector at its corner and the burst
+bench prints the chain's levels at the peak of the burst (same run).
 
-| Node | tt | slow_cold | fast_hot |
+| Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| RFIN (mV peak) | 23.0 / 22.5 | 23.1 / 22.6 | 22.8 / 22.3 |
-| DETP minus DETN (mV) | 3.34 / 2.84 | 3.60 / 3.14 | 3.00 / 2.47 |
-| AMP above rest (mV) | 24.0 / 23.4 | 27.5 / 26.8 | 19.0 / 18.6 |
-| READY after the start of the supply ramp (us, powerup bench) | 112 / 112 | 196 / 195 | 60 / 60 |
+| detector output resistance (kohm, release bench) | 268 | 376 | 171 |
+| DETP minus DETN for -45 dBm (mV, release bench's detector run) | 2.97 | 3.39 | 2.37 |
+| RFIN (mV peak, burst) | 22.4 | 22.6 | 22.2 |
+| DETP minus DETN (mV, burst) | 2.81 | 3.11 | 2.39 |
+| AMP above rest (mV, burst) | 23.4 | 26.9 | 18.4 |
+| trim code (burst, release) | 15 | 15 | 15 |
 
 The burst bench integrates with gear at reltol 1e-3, which damps the
-L-match's resonance, so these levels read low. The model bench's
-trapezoidal runs of the detector and stage at tt read RFIN 24.8 mV and AMP
-28.5 mV for the same burst (failure note on gear damping the L-match).
+L-match's resonance, so its levels read low (failure note on gear damping
+the L-match).
 
-The drawn blocks have their own analog configurations, with DRC and LVS
-clean and their rows on the extracted layout. dw_detector and dw_ota end
-SIGNOFF PASS. dw_feedback ends SIGNOFF OPEN, because its two READY rows are
-unmet and listed in `signoff/pending` (failure note on READY at the hold
-switches). These figures come from `signoff run` of each configuration on
-the layouts of commit 374d9fb, run one at a time outside CI. Each block
-extracts in about a second, and the antenna deck takes about 3 s a block.
+The drawn blocks have their own analog configurations, each SIGNOFF PASS
+in the same CI run with DRC and LVS clean and every row met on the
+extracted layout.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | dw_detector | share of RFIN at the signal gate, 403 MHz | 0.9 min | 0.934 | 0.941 | 0.926 |
-| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 0.84 | 0.79 | 0.91 |
-| dw_feedback | READY to INN in the extracted layout (aF) | 0.5 | 7.20 (unmet) | | |
-| dw_feedback | READY to INP in the extracted layout (aF) | 0.5 | 8.19 (unmet) | | |
+| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 1.61 | 1.48 | 1.78 |
+| dw_feedback | READY to INN in the extracted layout (aF) | 0.5 | 0.000 | | |
+| dw_feedback | READY to INP in the extracted layout (aF) | 0.5 | 0.000 | | |
 | dw_ota | open-loop gain at 1 Hz (dB) | 66 min | 103.0 | 103.7 | 101.4 |
-| each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 0 and 4.50 | | |
+| each | largest distance from N+ to a substrate tie, LU.b (um) | 20 | 6.84, 3.00 and 4.50 | | |
 | each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
 | each | violations of the kit's antenna deck | 0 | 0 | | |
 
-The chain rows above come from the layouts before this redraw. On the
-redrawn core the input bench gives a gate ratio of 0.934 at tt and 0.923 at
-fast_hot, and an input resistance of 173 and 150 kohm (extracted,
-`signoff sim signoff/dogwatch.toml input`, scratch runs on commit 374d9fb).
-
-The whole CI, `.ci/run` in a fresh clone of commit 0b225c4 with an empty
-HOME, took 1380 s of wall-clock on 8 cores, the sign-off of the four
-configurations 1372 s of it, against the specification's 30 minutes.
-The longest benches were the burst bench (432, 663, 435 s at tt, slow_cold and
-fast_hot, spans of its run folders with the trim search and the other
-benches sharing the cores), the trim bench's 20 samples (73 to 85 s each) and the
-model bench (319, 371, 316 s), which the replica fault runs again at each
-corner. The flow took 89 s.
+The whole CI took 1656 s of wall-clock on 8 cores, the sign-off of the
+four configurations 1648 s of it, against the specification's 30
+minutes.
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
@@ -225,10 +216,10 @@ lists every part of the specification that is not built yet.
 |---|---|---|---|---|
 | dw_reference | `cells/dw_reference.spice` | 0.34 uA | not drawn | |
 | dw_detector | `cells/dw_detector.spice` | 0.30 uA | `layout/dw_detector.tcl` | 2250 |
-| dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 5241 |
+| dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 5947 |
 | dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2591 |
 | dw_threshold | `cells/dw_threshold.spice` | 0.20 uA | not drawn | |
-| dw_comparator | `cells/dw_comparator.spice` | 0.16 uA | not drawn | |
+| dw_comparator | `cells/dw_comparator.spice` | 0.17 uA | not drawn | |
 | dw_correlator | `rtl/dw_correlator.sv` | 0.11 uA from VDDL, idle | routed by `flow/run.tcl`, GDS in the run folder | 2947 of cells |
 
 `cells/dw_analog.spice` joins the analog cells with estimated loads for the
@@ -240,11 +231,14 @@ detector's with an ideal 50 nA bias in place of dw_reference, the
 correlator's from its gate netlist on the kit's transistors with the clock
 running. Those hand runs predate the output diode that dw_ota gained for
 the ripple repair, whose I_u is taken from the sizing and was not run on
-its own; the current bench gives 2.60 uA at tt for the whole chain with the
-core extracted. The areas are signoff's figures of the drawn cells. The
+its own, and the comparator's adds the 10 nA of its clamp, from two scratch
+runs of the current bench with and without it; the current bench gives
+2.66 uA at tt for the whole chain with the core extracted (CI run of commit
+e85d08f). The areas are signoff's figures of the drawn cells. The
 production trim is `trim/trim.tcl`, and its trials in simulation are
 `trim/sim.tcl`. The datasheet is `doc/datasheet.rst`, with its plots in
-`doc/plots/` made by `make plots` from the CI run of commit 0b225c4. The
+`doc/plots/` made by `make plots` from the CI run of commit 0b225c4 (first
+version). The
 design review and its coverage are in `doc/design_review.rst`, and each
 design failure met so far has a note in `doc/failures/`.
 
@@ -269,24 +263,23 @@ is signed off. The GDS goes to `build/layout/` and is never committed.
 | Block | Matching |
 |---|---|
 | dw_detector | arm transistors as four 4/1 um fingers A B B A between two dummies; current sinks A B B A between dummies; the two 14 um coupling capacitors mirrored side by side between dummy plates, both gates on the upper plates; the two 96 um gate resistors as nine mirrored strips each between dummy strips; BN, VSS, DETP, DETN, VSS and VBAT bars between the rows, DETP and DETN both 31.6 um long; substrate ties as six strips beside the transistor rows and the resistors |
-| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8 core with two dummies, inside a ring of 26 dummies, every dummy on VREF; the P half the mirror image of the N half, the Cin units of both sides on one centroid and XCFN and XCFP beside it, point-symmetric about it, with VREF strips round both; READY outside the ring |
+| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8 core with two dummies, inside a ring of 26 dummies, every dummy on VREF; the P half the mirror image of the N half, the Cin units of both sides on one centroid and XCFN and XCFP beside it, point-symmetric about it, with VREF strips round both; INN, DETN, AMP, VSS, VREF, DETP and INP side by side on the edge that faces dw_ota; READY outside the ring, each hold switch's gate contacted at its source end behind a Metal1 shield on its well's net; the input limit XML with its own substrate tie and the three AMP load units in the pin channel |
 | dw_ota | input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well on TAIL; load mirror as six rows D A B B A D; XMPB and the five 0.4 um fingers of XM7 as ten rows D A A A B D A D A D, whose centroids coincide; the tail as 17 fingers of 2 um in rows of 9 and 8; the 112.6 um zero resistor as eight strips in series |
 
 Each script states its matching patterns once, draws from them, and stops
 with an error when the groups of a pattern do not share one centroid, or
 when a mirrored pair is not mirrored (`layout::check_centroid` and
 `layout::check_mirror` in `layout/common.tcl`). The device row of
-dw_feedback is a list of devices placed with their mirror images, and the
-row has room between the two wells, under the pin wires, for a few more
-small devices beside DETP, DETN and AMP.
+dw_feedback is a list of devices placed with their mirror images.
 
 `make antenna` runs the kit's KLayout antenna deck on each drawn block
 (`layout/antenna.tcl`, one thread, reports in `build/antenna/`), and each
-analog configuration holds the count of violations to zero. signoff's own
-DRC runs no antenna rules. On the layouts of commit 374d9fb the deck
-reported no violation in any of the three blocks. `layout/coupling.tcl`
-reads the capacitance between two nets from the extracted netlist, which
-the dw_feedback configuration holds for READY against INN and INP.
+analog configuration holds the count of violations to zero (row
+`antenna`). signoff's own DRC runs no antenna rules, and no density deck
+runs on these cells. `layout/coupling.tcl` reads the capacitance between two
+nets from the extracted netlist, which the dw_feedback configuration holds
+for READY against INN and INP (rows `ready_inn` and `ready_inp`, at most
+0.5 aF each).
 
 
 `layout/rules.tcl` measures two of the kit's rules on each GDS, as the
@@ -298,14 +291,14 @@ to Metal5 over 0.39 um, each over a run above 1 um; 0.6 um where width and
 run pass 10 um; 5 um beside TopMetal2 over 5 um wide, run above 50 um).
 It samples the N+ areas on a 0.05 um grid, so a distance reads at most
 0.04 um short, and it does not look at notches within one shape, which the
-kit's deck still judges. dw_feedback has no N+ area outside a well and
-uses no TopMetal2, so both read zero there. The planted fault
+kit's deck still judges. dw_feedback's only N+ area outside a well is the
+input limit XML, beside its own tie, and no block uses TopMetal2. The planted fault
 `tests/faults/detector_tie_far.patch` draws the ties of the detector's two
 transistor rows at the top of the cell, and the LU.b row of
 `signoff/dw_detector.toml` then fails (`tclsh layout/rules.tcl` on a
-patched copy of commit 852b7df reads 29.65 um). Moving any one tie strip alone leaves every N+ area
-within about 13.5 um of another (a hand estimate while drawing), so the
-fault moves the three.
+patched copy of commit 852b7df reads 29.65 um). Moving any one tie strip
+alone leaves every N+ area within about 13.5 um of another (a hand estimate
+while drawing), so the fault moves the three.
 
 ## Operation
 
@@ -383,7 +376,7 @@ resolves, and the model takes the bound.
 The model leaves out the pseudo-resistors' fast recovery after a strong
 carrier (failure note on the model's baseline after strong bursts).
 
-| Parameter (model bench, CI of 0b225c4) | tt | slow_cold | fast_hot |
+| Parameter (model bench, CI of 0b225c4, first version) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code | 16 | 16 | 16 |
 | RFIN over the source's open-circuit peak | 6.976 | 7.007 | 6.924 |
@@ -431,7 +424,7 @@ frame. The current bench simulates the idle correlator on transistors.
 
 Each fault is a patch that `signoff run` applies to a copy of the project
 and runs the named row there at every corner. Results from the CI run of
-0b225c4.
+commit e85d08f.
 
 | Patch | Slip | Caught by |
 |---|---|---|
