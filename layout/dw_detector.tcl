@@ -23,6 +23,20 @@ proc stacks {x y low high} {
     layout::stack [expr {-$x}] $y $low $high
 }
 
+# a row of nMOS units from a pattern, names taken in turn by kind; dummies
+# carry no gate via
+proc row {names units parameters} {
+    foreach {kind x y} $units {
+        set name [lindex [dict get $names $kind] 0]
+        dict set names $kind [lrange [dict get $names $kind] 1 end]
+        if {$kind eq "D"} {
+            layout::device $name sg13_hv_nmos $x $y [dict merge $parameters {viagate 0}]
+        } else {
+            layout::device $name sg13_hv_nmos $x $y $parameters
+        }
+    }
+}
+
 if {[catch {
     layout::start dw_detector
 
@@ -48,28 +62,10 @@ if {[catch {
     layout::check_mirror "gate resistors XRS XRR" $strip_units 0
 
     # arm row
-    set names {A {XMS1 XMS2} B {XMR1 XMR2} D {XDM1 XDM2}}
-    foreach {kind x y} $arm_units {
-        set name [lindex [dict get $names $kind] 0]
-        dict set names $kind [lrange [dict get $names $kind] 1 end]
-        if {$kind eq "D"} {
-            layout::device $name sg13_hv_nmos $x $y [dict merge $arm {viagate 0}]
-        } else {
-            layout::device $name sg13_hv_nmos $x $y $arm
-        }
-    }
+    row {A {XMS1 XMS2} B {XMR1 XMR2} D {XDM1 XDM2}} $arm_units $arm
 
     # current sinks, and the bias mirror beside them
-    set names {A {XIS XIS2} B {XIR XIR2} D {XDI1 XDI2}}
-    foreach {kind x y} $sink_units {
-        set name [lindex [dict get $names $kind] 0]
-        dict set names $kind [lrange [dict get $names $kind] 1 end]
-        if {$kind eq "D"} {
-            layout::device $name sg13_hv_nmos $x $y [dict merge $sink {viagate 0}]
-        } else {
-            layout::device $name sg13_hv_nmos $x $y $sink
-        }
-    }
+    row {A {XIS XIS2} B {XIR XIR2} D {XDI1 XDI2}} $sink_units $sink
     layout::device XMB0 sg13_hv_nmos 18.2 -1.2 $sink
 
     # capacitors; both gates are on the upper plates
