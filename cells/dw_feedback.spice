@@ -51,7 +51,7 @@ XRP VREF INP INP VREF sg13_hv_pmos w=0.3u l=10u
 XML DETP AMP DETN VSS sg13_hv_nmos w=1u l=2u
 
 * hold switches, on while READY is low
-* wells on AMP and VREF, the nodes that hold them, so that no junction sits
+* wells on AMP and VREF, the nodes that hold them, so that no well sits
 * on INN or INP. At 1 um the leak from AMP at the rail into INN during an
 * overload added 1.1 mV to the overload error at fast_hot, and 13 mV at 0.45 um.
 XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=2u $ narrowest, least charge for the length
