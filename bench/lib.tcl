@@ -251,6 +251,14 @@ proc bench::macro {} {
     append text "xa vbat 0 vddl rfin t0 t1 t2 t3 t4 rx_n dw_analog\n"
     append text "lcoil src coil {lmatch_l}\nrcoil coil rfin {lmatch_r}\ncmatch rfin 0 {lmatch_c}\n"
     append text [held_latches xa.]
+    append text [trim_pins]
+    return $text
+}
+
+# trim pins t0 to t4 from the 1.2 V rail through a driver's resistance, at
+# the levels of the trim$bit parameters
+proc bench::trim_pins {} {
+    set text ""
     for {set bit 0} {$bit < 5} {incr bit} {
         append text "vtr$bit tr$bit 0 {vlogic * trim$bit}\nrtr$bit tr$bit t$bit 1k\n"
     }

@@ -140,43 +140,6 @@ proc trim::trip_point_mv {amp_wave rx_wave vlogic t_rest t_start} {
     error "trim: RX_N never fell during the ramp"
 }
 
-# a wave of time value pairs read at one time, interpolated between the
-# samples on either side
-proc trim::value_at {wave time} {
-    if {[llength $wave] < 4 || [llength $wave] % 2} {
-        error "trim: a wave of time value pairs needs two samples or more"
-    }
-    set previous {}
-    foreach {now value} $wave {
-        if {$now == $time} {
-            return $value
-        }
-        if {$now > $time} {
-            if {$previous eq ""} {
-                error "trim: the wave starts after $time s"
-            }
-            lassign $previous before earlier
-            return [expr {$earlier + ($value - $earlier) * ($time - $before) / ($now - $before)}]
-        }
-        set previous [list $now $value]
-    }
-    error "trim: the wave ends before $time s"
-}
-
-# signed hold shift in mV from AMP minus VREF with READY released and with
-# READY held, both read at time. The two runs start from one operating
-# point, so values apart by more than a microvolt at their first sample
-# mean that they drew different mismatch.
-proc trim::hold_shift_mv {released held time} {
-    set first_released [value_at $released [lindex $released 0]]
-    set first_held [value_at $held [lindex $held 0]]
-    if {abs($first_released - $first_held) > 1e-6} {
-        error [format "trim: the held and released runs start %.3g mV apart, so they are not one sample" \
-            [expr {($first_released - $first_held) * 1000.0}]]
-    }
-    expr {([value_at $released $time] - [value_at $held $time]) * 1000.0}
-}
-
 # trip point error seen in use, in mV. A positive shift raises the rest
 # that the trim saw, and once it has decayed the trip point above rest is
 # higher by the same amount.

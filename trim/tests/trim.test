@@ -143,47 +143,6 @@ test read-4 {a file with one sample fails} -body {
     trim::read_wave [file join $cases short.data]
 } -returnCodes error -match glob -result {*fewer than two samples}
 
-test value-1 {a wave is read between its samples} -body {
-    format %.4f [trim::value_at [wave {0 1e-6 2e-6} {0.0 1.0 3.0}] 1.5e-6]
-} -result 2.0000
-
-test value-2 {a time outside the wave fails} -body {
-    list [catch {trim::value_at [wave {0 1e-6} {0.0 1.0}] 2e-6} message] $message \
-        [catch {trim::value_at [wave {1e-6 2e-6} {0.0 1.0}] 0} message] $message
-} -result {1 {trim: the wave ends before 2e-6 s} 1 {trim: the wave starts after 0 s}}
-
-test value-3 {a wave of one sample fails} -body {
-    trim::value_at {0 1.0} 0
-} -returnCodes error -match glob -result {*two samples or more}
-
-test shift-1 {the shift is released minus held at the time asked, in mV} -body {
-    # AMP minus VREF: both start at -0.2 mV; released settles 0.3 mV higher
-    set times {0 10e-6 20e-6 30e-6}
-    set released [wave $times {-0.0002 0.0003 0.0001 0.0001}]
-    set held [wave $times {-0.0002 -0.0002 -0.0002 -0.0002}]
-    list [format %.3f [trim::hold_shift_mv $released $held 20e-6]] \
-        [format %.3f [trim::hold_shift_mv $held $released 20e-6]]
-} -result {0.300 -0.300}
-
-test shift-2 {runs that start apart are not one sample, and fail} -body {
-    set times {0 20e-6}
-    trim::hold_shift_mv [wave $times {0.0010 0.0011}] [wave $times {0.0 0.0}] 20e-6
-} -returnCodes error -match glob -result {trim: the held and released runs start 1 mV apart*}
-
-test shift-3 {a run that ends before the time asked fails} -body {
-    set held [wave {0 20e-6} {0.0 0.0}]
-    trim::hold_shift_mv [wave {0 10e-6} {0.0 0.0001}] $held 20e-6
-} -returnCodes error -result {trim: the wave ends before 20e-6 s}
-
-test shift-4 {a missing run fails} -body {
-    trim::hold_shift_mv {} [wave {0 20e-6} {0.0 0.0}] 20e-6
-} -returnCodes error -match glob -result {*two samples or more}
-
-test shift-5 {a garbled value fails} -body {
-    set times {0 20e-6}
-    trim::hold_shift_mv [wave $times {0.0 nan}] [wave $times {0.0 0.0}] 20e-6
-} -returnCodes error -match glob -result {*}
-
 test use-1 {a positive shift adds to the trip error, a negative one takes off} -body {
     list [format %.2f [trim::in_use_error_mv 7.5 0.3]] \
         [format %.2f [trim::in_use_error_mv 7.5 -0.3]] \
