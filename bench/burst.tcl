@@ -21,8 +21,11 @@ append text "brf src_open 0 v = $source_peak * v(env) * sin(2 * pi * 403e6 * tim
 append text "rsrc src_open src 50\n"
 append text [bench::correlator 0xB5]
 # Steps follow the truncation error: fine under the carrier, coarse before
-# and after it. reltol 1e-3 halves the run against the project's 1e-4.
-append text ".options reltol=1e-3\n"
+# and after it. reltol 1e-3 halves the run against the project's 1e-4, and
+# ngspice's own charge tolerance in place of the stage benches' takes it from
+# 21 to 16 minutes at tt; the run starts from a held operating point, where
+# the junction diodes never stopped it.
+append text ".options reltol=1e-3 chgtol=1e-14\n"
 append text ".control\n"
 append text "save v(rfin) v(xa.detp) v(xa.detn) v(xa.amp) strobe_out b0 wake_out\n"
 append text "save v(xa.vth) v(rx_n)\n"

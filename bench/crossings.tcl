@@ -3,7 +3,7 @@
 
 namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable benches {startup input settle loop threshold ripple burst}
+    variable benches {startup input settle loop threshold ripple burst powerup}
 
     # name, conditions, configuration, corner, --at settings
     variable crossings {
@@ -171,8 +171,9 @@ proc crossings::report {path} {
     append text "The corners of CI pair slow transistors with the cold end, the low supply and\n"
     append text "slow passives, and fast transistors with the hot end, the high supply and fast\n"
     append text "passives. The crossings below take the other combinations that the\n"
-    append text "specification's ranges allow. Each block's shortest bench runs once at each\n"
-    append text "of them on the schematic, outside CI. ``make crossings`` runs them through\n"
+    append text "specification's ranges allow. Each block's shortest bench and the whole\n"
+    append text "chain's power-up run once at each of them, with dw_detector, dw_feedback and\n"
+    append text "dw_ota extracted as in CI, outside CI. ``make crossings`` runs them through\n"
     append text "``bench/crossings.tcl``, which also writes this page, and fails when a run\n"
     append text "fails or its console cannot be read. A missed row is reported here and does\n"
     append text "not fail the target.\n\n"

@@ -11,5 +11,5 @@
 * ngspice's charge tolerance of 10 fC lies far above the charge that matters
 * on INP and INN (1 fC moves AMP by 26 mV), and at it the step control passed
 * over the junction diodes, so that runs stopped on their time step (failure
-* note on the junctions' charge tolerance); 0.1 fC runs through.
-.options gmin=1e-15 chgtol=1e-16
+* note on the junctions' charge tolerance); 10 aC runs through.
+.options gmin=1e-15 chgtol=1e-17

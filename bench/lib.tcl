@@ -148,10 +148,9 @@ proc bench::ngspice {deck} {
     set starts [regexp -all -inline -line {^\*@start .*$} $original]
     set tried 0
     while {[regexp {Transient op started} $text] && $tried < [llength $starts]} {
-        set line [lindex $starts $tried]
         incr tried
         file rename -force [file rootname $deck].log [file rootname $deck].fallback$tried.log
-        spit $deck [string map [list $line [string range $line 8 end]] $original]
+        spit $deck [with_start $original $tried]
         set text [run_deck $deck]
     }
     if {[regexp {Transient op started} $text]} {
@@ -162,6 +161,19 @@ proc bench::ngspice {deck} {
         error "bench: the operating point of $deck fell back to a transient one (see $log)"
     }
     return $text
+}
+
+# a deck's text with its Nth "*@start" comment made a line of the deck, the
+# others left as comments
+proc bench::with_start {text number} {
+    set lines [split $text \n]
+    set starts [lsearch -all -regexp $lines {^\*@start }]
+    if {$number < 1 || $number > [llength $starts]} {
+        error "bench: the deck has no start $number"
+    }
+    set index [lindex $starts $number-1]
+    lset lines $index [string range [lindex $lines $index] 8 end]
+    return [join $lines \n]
 }
 
 # the last point of an ascii raw file that ngspice wrote, as a dict of
@@ -347,19 +359,25 @@ proc bench::strobed_bits {strobe bit} {
 # VBF, the reservoir of READY's last stage, starts charged as after a
 # power-up: the held READY drags it to ground in the operating point, and
 # READY would then rise over about 4 us at t = 0 instead of its own 2 ns.
-# Two more Newton starts follow as "*@start" comments for bench::ngspice:
+# The timer's node RT and the node RX above it start at the cell, as once the
+# timer has run: behind the timer's two weak channels, Newton did not find
+# them at slow_cold in the ripple bench's chain from any start.
+# Three more Newton starts follow as "*@start" comments for bench::ngspice:
 # the reference running and its timer expired, then also the stage's nodes
-# at VREF's level. With the hold switches in series pairs the held stage fell
-# back from the all-zero start at about one trim code in ten; the single
-# switches that replaced them solved every code at tt and slow_cold from it,
-# and the other starts stay as a second chance (failure note on the trim
-# operating point).
+# at VREF's level, then also the bias of the timer's first stage. With the
+# hold switches in series pairs the held stage fell back from the all-zero
+# start at about one trim code in ten; the single switches that replaced
+# them solved every code at tt and slow_cold from it, and the other starts
+# stay as further chances (failure note on the trim operating point). With
+# the hold resistance the model bench's supply deck at slow_cold solved
+# only from the first and the third.
 proc bench::held_latches {prefix} {
-    set text ".ic v(${prefix}ready)=0 v(${prefix}xref.vbf)={vdd} v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
-    set core "v(${prefix}bp)={vdd-0.75} v(${prefix}bn)=0.6 v(${prefix}vref)=0.9 v(${prefix}xref.rt)={vdd}"
-    set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9"
+    set text ".ic v(${prefix}ready)=0 v(${prefix}xref.vbf)={vdd} v(${prefix}xref.rt)={vdd} v(${prefix}xref.rx)={vdd} v(${prefix}xcmp.nh)=0 v(${prefix}xcmp.nxb)={vdd}\n"
+    set core "v(${prefix}bp)={vdd-0.75} v(${prefix}bn)=0.6 v(${prefix}vref)=0.9 v(${prefix}xref.rt)={vdd} v(${prefix}xref.rx)={vdd}"
+    set stage "v(${prefix}inn)=0.9 v(${prefix}inp)=0.9 v(${prefix}amp)=0.9 v(${prefix}xfb.hn)=0.9 v(${prefix}xfb.hm)=0.9"
     append text "*@start .nodeset $core\n"
     append text "*@start .nodeset $core $stage\n"
+    append text "*@start .nodeset $core v(${prefix}xref.bpr)={vdd-0.6} $stage\n"
     for {set bit 0} {$bit < 5} {incr bit} {
         append text ".ic v(${prefix}xth.s$bit)={vdd*trim$bit} v(${prefix}xth.sb$bit)={vdd*(1-trim$bit)}\n"
     }

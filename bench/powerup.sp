@@ -6,12 +6,7 @@ powerup: supply ramp with VDDL up, TRIM 00000, CODE 0xFF, no RF
 .include ../cells/dw_threshold.spice
 .include ../cells/dw_comparator.spice
 .include ../cells/dw_analog.spice
-* A power-up run from 0 V stopped on "timestep too small" in the junction
-* diodes at gmin 1e-18, 1e-16 and 1e-15 (failure note on gmin in the power-up
-* runs). The default 1e-12 S holds here: READY's switches short INP and INN
-* until they open, and in the 20 us after, with each junction within 0.2 mV
-* of zero bias, 0.2 fA moves INP by 10 nV.
-.options gmin=1e-12
+.include gmin.inc
 .include lmatch.inc
 .include ../build/rtl/dw_correlator_vvp.spice
 .param vdd=2.8 vlogic=1.2

@@ -19,6 +19,10 @@ xa vbat 0 vddl rfin t0 t1 t2 t3 t4 rx_n dw_analog
 
 .include code14.inc
 
+* The timer's fully charged node sits behind two weak channels, and at
+* slow_cold Newton did not find it from zero; a first guess there does.
+.nodeset v(xa.xref.rt)={vdd} v(xa.xref.rx)={vdd}
+
 * a transient, since the operating point needs READY held low, and an AC
 * analysis would then see the stage shorted by its hold switches
 .control

@@ -54,8 +54,28 @@ XML DETP AMP DETN VSS sg13_hv_nmos w=1u l=2u
 * wells on AMP and VREF, the nodes that hold them, so that no well sits
 * on INN or INP. At 1 um the leak from AMP at the rail into INN during an
 * overload added 1.1 mV to the overload error at fast_hot, and 13 mV at 0.45 um.
-XSN INN READY AMP AMP sg13_hv_pmos w=0.3u l=2u $ narrowest, least charge for the length
+XSN INN READY HN AMP sg13_hv_pmos w=0.3u l=2u $ narrowest, least charge for the length
 XSP INP READY VREF VREF sg13_hv_pmos w=0.3u l=2u
+
+* hold resistance from AMP to XSN, about 25 Mohm
+* XSN alone closed the amplifier in unity feedback through 0.45 Mohm into
+* INN's 0.45 pF, a pole at 0.8 MHz under a loop compensated for the stage's
+* feedback factor of 0.085: 10 to 25 degrees of phase margin, and a limit
+* cycle after the supply ramp that READY could cut at any phase. With this
+* resistance Cf carries the loop above about 10 kHz as in use. Gates on VSS,
+* so that the channel follows VREF's own gate-source voltage at every
+* corner; two devices, because one lumped channel puts half its charge on HN.
+XSR0 HN VSS HM AMP sg13_hv_pmos w=0.3u l=50u
+XSR1 HM VSS AMP AMP sg13_hv_pmos w=0.3u l=50u
+
+* HN to VSS
+* READY's edge drives charge into XSN's source through its gate overlap, and
+* behind the hold resistance that charge reached INN before XSN was off:
+* 0.22 to 0.37 mV of hold shift without these units. Five units took the
+* hold mode's margin under 64 degrees at slow_cold.
+XCH0 HN VSS cap_cmim w=5u l=5u
+XCH1 HN VSS cap_cmim w=5u l=5u
+XCH2 HN VSS cap_cmim w=5u l=5u
 
 * load on AMP
 * READY's edge reaches AMP through XSN's gate over its well while XSN is

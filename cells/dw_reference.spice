@@ -28,15 +28,24 @@ XCR VREF VSS cap_cmim w=40u l=40u $ 2.4 pf
 
 * ready
 * rt charges from a small mirror. the first stage is starved to i_u/2 and is cut off once
-* ready is high, so the slow crossing draws no crowbar current and the chain has no static
-* current once rt has reached vbat.
+* ready is high, so the slow crossing draws no crowbar current, and once rt has reached vbat
+* the chain draws only that stage's bias, i_u/4.
 * ci holds rn at vbat and co holds ready at 0 while the supply ramps. the two leakers give rt
 * and rn a defined level, and ready stays low, if the core never starts. a 4u/0.45u leaker on rt
 * leaked as much as mr supplies at fast_hot, and rt had a second rest at 0.2 to 0.5 v with ready low.
-XMR RT BP VBAT VBAT sg13_hv_pmos w=0.5u l=18u $ about i_u/18: ready comes once the threshold string and vref have settled
+XMR RX BP VBAT VBAT sg13_hv_pmos w=0.5u l=18u $ about i_u/18: ready comes once the threshold string and vref have settled
+* xmv passes that current only once vbat is a gate-source voltage of its own
+* and mr's saturation above vref, the amplifier's input headroom, so a slow
+* cell ramp holds the timer until the cell is near its range
+XMV RT VREF RX VBAT sg13_hv_pmos w=0.3u l=40u $ long, so that it needs about 0.1 v more than the input pair
 XCT RT VSS cap_cmim w=19u l=19u
 XMRL RT VSS VSS VSS sg13_hv_nmos w=1u l=2u $ off, leaks more than mr with bp at vbat, far less than mr's i_u/18
-XMRS RS BP VBAT VBAT sg13_hv_pmos w=1u l=4u
+* the starved stage has a bias of its own: with its gate on bp, rs's swing as
+* rn fell reached bp through xmrs's gate overlap and moved vref by 80 uv/us
+* in the microseconds before ready, which the stage's hold could not follow
+XMRS RS BPR VBAT VBAT sg13_hv_pmos w=2u l=4u
+XMRD BPR BPR VBAT VBAT sg13_hv_pmos w=1u l=4u
+XMRB BPR BN VSS VSS sg13_hv_nmos w=0.3u l=4.8u $ i_u/4
 XMRE RN READY RS VBAT sg13_hv_pmos w=1u l=1u
 XMRN RN RT VSS VSS sg13_hv_nmos w=1u l=4u
 XCI VBAT RN cap_cmim w=5u l=5u

@@ -471,3 +471,9 @@ listed in ``signoff/pending``.
        -20 dBm and the model's strong levels are open.
      - CI wall-clock in the README (1656 s in the CI run of commit e85d08f); pending rows
        ``strong-chain`` and ``model-in-use``
+   * - P1
+     - The hold closed the amplifier at unity through 0.45 Mohm: 10 to 25
+       degrees, and a limit cycle that READY cut at any phase.
+     - stuck or deaf
+     - 25 Mohm hold resistance; READY waits for the cell.
+     - ``signoff/powerup.toml``, trim bench

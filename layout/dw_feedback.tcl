@@ -349,10 +349,11 @@ if {[catch {
         feedback::tie $side 14.25 $y
         feedback::side_rect $side nwell -10.25 [expr {$y - 0.95}] -4.23 [expr {$y + 0.95}]
         feedback::side_rect $side nwell 2.15 [expr {$y - 0.95}] 15.1 [expr {$y + 0.95}]
-        feedback::side_rect $side metal1 -9.25 [expr {$y - 0.2}] -8.3 [expr {$y + 0.2}]
         feedback::side_rect $side metal1 13.25 [expr {$y - 0.13}] 14.4 [expr {$y + 0.13}]
         feedback::side_via $side m2contact 14.25 $y
     }
+    feedback::side_rect -1 metal1 -9.25 [expr {$y - 0.2}] -8.3 [expr {$y + 0.2}]
+    feedback::via m2contact -9.25 $y
 
     # The switch gate is contacted at its source end only, and a Metal1
     # shield on the well's net covers the gate edge on the drain side. Without
@@ -379,18 +380,80 @@ if {[catch {
     feedback::side_rect 1 metal1 13.25 [expr {$y - 0.13}] 13.51 [expr {$y + 0.77}]
     feedback::side_rect -1 metal1 2.87 [expr {$y + 0.51}] 3.5 [expr {$y + 0.77}]
 
-    # switch source onto the well's net below the row
+    # switch sources: XSN's onto HN, XSP's onto VREF below the row
     set outer [feedback::pad -7.69 $y -1]
-    feedback::via m2contact $outer $y
+    feedback::stack $outer $y 1 3
     feedback::via m2contact [feedback::mirror_x $outer] $y
     feedback::wire metal1 0.16 [feedback::mirror_x -7.69] $y [feedback::mirror_x -8.59] $y
     feedback::rect metal1 [feedback::mirror_x -8.09] [expr {$y - 0.25}] [feedback::mirror_x -8.59] [expr {$y + 0.25}]
 
-    # AMP and VREF under the row
+    # AMP and VREF under the row; on the N side AMP comes from the hold
+    # resistance and XSN's well tie
     set under [expr {$y - 2.5}]
-    feedback::twin_wire metal2 0.4 $outer $under 24 $under
-    feedback::twin_wire metal2 0.4 $outer $y $outer $under
+    set resistance_x {-12.0 -14.0}
+    feedback::wire metal2 0.4 [lindex $resistance_x 1] $under 24 $under
+    feedback::wire metal2 0.4 -9.25 $y -9.25 $under
+    feedback::wire metal2 0.4 [feedback::mirror_x $outer] $under [feedback::mirror_x 24] $under
+    feedback::wire metal2 0.4 [feedback::mirror_x $outer] $y [feedback::mirror_x $outer] $under
     feedback::twin_wire metal2 0.4 14.25 $y 14.25 $under
+
+    # Hold resistance, XSR0 from HN up to HM and XSR1 from HM down to AMP,
+    # two 50 um channels side by side between READY and the ring, in one
+    # well on AMP with XSN. The gates meet below the channels and go to VSS.
+    set low [expr {$y - 0.15}]
+    set high [expr {$low + 50.68}]
+    foreach x $resistance_x {
+        feedback::rect hvpdiffusion [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        feedback::contact 1 $x [expr {$low + 0.15}]
+        feedback::contact 1 $x [expr {$high - 0.15}]
+        feedback::rect polysilicon [expr {$x - 0.33}] [expr {$low + 0.34}] [expr {$x + 0.33}] [expr {$high - 0.34}]
+    }
+    lassign $resistance_x hn_x amp_x
+    feedback::rect metal1 $amp_x [expr {$high - 0.28}] $hn_x [expr {$high - 0.02}]
+    feedback::rect nwell [expr {$amp_x - 0.95}] [expr {$low - 0.8}] [expr {$hn_x + 0.95}] [expr {$high + 0.8}]
+    feedback::rect nwell [expr {$hn_x + 0.95}] [expr {$y - 0.95}] -10.25 [expr {$y + 0.95}]
+    feedback::stack $hn_x $y 1 3
+    feedback::wire metal3 0.4 $hn_x $y $outer $y
+    feedback::via m2contact $amp_x $y
+    feedback::wire metal2 0.4 $amp_x $y $amp_x $under
+
+    # a second well tie up the channels, so that no p+ lies 20 um from a
+    # tie (LU.a)
+    set tie_x [expr {($hn_x + $amp_x) / 2.0}]
+    set well_tie_y 8.0
+    feedback::tie 1 $tie_x $well_tie_y
+    feedback::via m2contact $tie_x $well_tie_y
+    feedback::wire metal2 0.4 $tie_x $well_tie_y $tie_x $under
+
+    # gates to VSS along the lower edge
+    set gate_low [expr {$low + 0.34}]
+    set gate_high [expr {$low + 0.7}]
+    set gate_x -15.32
+    feedback::rect polysilicon [expr {$amp_x - 0.33}] $gate_low [expr {$hn_x + 0.33}] $gate_high
+    feedback::rect polysilicon -15.5 $gate_low [expr {$amp_x - 0.33}] $gate_high
+    set gate_y [expr {($gate_low + $gate_high) / 2.0}]
+    feedback::rect pcontact [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] [expr {$gate_x + 0.08}] [expr {$gate_y + 0.08}]
+    feedback::rect metal1 [expr {$gate_x - 0.13}] [expr {$y - 0.9}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.13}]
+    feedback::via m2contact $gate_x [expr {$y - 0.7}]
+
+    # HN's load, three units over the hold resistance: lower plates joined
+    # on VSS, upper plates on a TopMetal1 strip that drops onto HN's Metal3
+    # beside XSN
+    set hn_load_x -13.0
+    set hn_load_y {-15.0 -22.0 -29.0}
+    foreach unit_y $hn_load_y number {0 1 2} {
+        layout::device XCH$number cap_cmim $hn_load_x $unit_y {w 5 l 5 ccov 40}
+    }
+    foreach unit_y [lrange $hn_load_y 1 end] {
+        feedback::rect metal5 [expr {$hn_load_x - 1.0}] [expr {$unit_y + 2.9}] [expr {$hn_load_x + 1.0}] [expr {$unit_y + 4.1}]
+    }
+    feedback::stack $gate_x [lindex $hn_load_y end] 2 5
+    feedback::rect metal6 [expr {$hn_load_x - 0.92}] [expr {[lindex $hn_load_y end] - 2.3}] \
+        [expr {$hn_load_x + 0.92}] [expr {[lindex $hn_load_y 0] + 2.3}]
+    set hn_drop -9.3
+    feedback::rect metal6 $hn_load_x [expr {$y - 0.82}] [expr {$hn_drop + 0.82}] [expr {$y + 0.82}]
+    feedback::via via5 $hn_drop $y
+    feedback::stack $hn_drop $y 3 5
 
     # XDN, drawn as XRP is and contacted at the end nearest INN, in a VREF
     # well of its own above XRN
@@ -448,11 +511,15 @@ if {[catch {
     feedback::rect hvpsubstratepcontact 26.6 [expr {$tie_y - 0.08}] 29.4 [expr {$tie_y + 0.08}]
     feedback::rect metal1 26.55 [expr {$tie_y - 0.13}] 29.45 [expr {$tie_y + 0.13}]
 
-    # VSS from the load's lower plates past XML to the pin
+    # VSS from the load's lower plates past XML to the pin, and along the
+    # lower edge to the hold resistance's gates
     feedback::rect metal5 27.6 [expr {$load_y - 3.5}] 28.4 [expr {$load_y - 2.5}]
     feedback::stack 28 [expr {$load_y - 3.3}] 2 5
     feedback::wire metal2 0.4 28 [expr {$load_y - 3.3}] 28 $bottom
     feedback::via m2contact 28 $tie_y
+    feedback::wire metal1 0.26 $gate_x $tie_y 26.55 $tie_y
+    feedback::via m2contact $gate_x $tie_y
+    feedback::wire metal2 0.4 $gate_x $tie_y $gate_x [expr {$y - 0.7}]
 
     # READY round the outside of the ring, away from every INx shape, and up
     # to the switch gates from below

@@ -183,18 +183,20 @@ proc trim::state_lines {raw} {
     return $lines
 }
 
-# The power-up at TRIM 00000, once with READY free and once held low: where
-# the stage rests 20 us after READY, AMP's swing in the 10 us before it,
-# whether RX_N showed carrier, and the hold shift, AMP minus VREF against
-# the held run at that time. Leaves the released run's end state for the
-# trim. Returns a dict of the figures.
+# The power-up at TRIM 00000, once with READY free and once held low, each
+# from the operating point with the cell at 0 V: started with uic instead,
+# two of the 20 samples stopped on the first time step in INP's junction
+# diode. The figures are where the stage rests 20 us after READY, AMP's
+# swing in the 10 us before it, whether RX_N showed carrier, and the hold
+# shift, AMP minus VREF against the held run at that time. Leaves the
+# released run's end state for the trim. Returns a dict of the figures.
 proc trim::chain_powerup {} {
     variable powerup_end
     variable state
     set folder [bench::env SIGNOFF_DIR]
     set state {}
     set raw [file join $folder powerup_state.raw]
-    set control "set filetype=ascii\nsave all\ntran 1u $powerup_end 0 50n uic\n"
+    set control "set filetype=ascii\nsave all\ntran 1u $powerup_end 0 50n\n"
     append control "meas tran ready_at when v(xa.ready)=1.0 rise=1\n"
     append control "let swing_from = ready_at - 10.2u\nlet swing_to = ready_at - 0.2u\n"
     append control "meas tran swing_high max v(xa.amp) from=swing_from to=swing_to\n"
@@ -214,7 +216,7 @@ proc trim::chain_powerup {} {
     set rest_at [expr {$ready_at + 20e-6}]
     set before_at [expr {$ready_at - 1e-6}]
     set control "save v(xa.amp) v(xa.vref) v(xa.ready)\n"
-    append control "tran 1u [expr {$rest_at + 1e-6}] 0 50n uic\n"
+    append control "tran 1u [expr {$rest_at + 1e-6}] 0 50n\n"
     append control "let offset = v(xa.amp) - v(xa.vref)\n"
     append control "meas tran held_rest find offset at=$rest_at\n"
     append control "meas tran held_before find offset at=$before_at\n"

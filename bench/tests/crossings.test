@@ -39,11 +39,13 @@ test parse-8 {a row not measured is a failure, a missed one is not} -body {
     list [lsearch -glob $failures "row phase_margin *"] [lsearch -glob $failures "row threshold_step *"]
 } -match regexp -result {^[0-9]+ -1$}
 
-test command-1 {a crossing's command with its settings} -body {
+test command-1 {a crossing's command with its settings} -setup {
+    set saved $crossings::benches
     set crossings::benches {settle loop}
+} -body {
     crossings::command {low "ff" signoff/x.toml fast_hot {vdd=2.0}} 2
 } -cleanup {
-    set crossings::benches {startup input settle loop threshold ripple burst}
+    set crossings::benches $saved
 } -result {signoff sim signoff/x.toml settle loop --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/low}
 
 test slurp-1 {a missing file fails with its name} -body {

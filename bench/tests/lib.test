@@ -141,4 +141,13 @@ test junctions-9 {the junction file alone sets no gmin} -body {
     bench::junction_faults "xfb detp detn inp inn amp vref ready 0 dw_feedback\nxj inp inn amp vref dw_junctions\n$text"
 } -result {{no gmin setting}}
 
+test start-1 {only the start asked for becomes a line, even when it begins the next one} -body {
+    set text "* deck\n*@start .nodeset v(a)=1\n*@start .nodeset v(a)=1 v(b)=2\n.end"
+    list [bench::with_start $text 1] [bench::with_start $text 2]
+} -result [list "* deck\n.nodeset v(a)=1\n*@start .nodeset v(a)=1 v(b)=2\n.end" "* deck\n*@start .nodeset v(a)=1\n.nodeset v(a)=1 v(b)=2\n.end"]
+
+test start-2 {a start that the deck does not have fails} -body {
+    bench::with_start "* deck\n*@start .nodeset v(a)=1\n.end" 2
+} -returnCodes error -result {bench: the deck has no start 2}
+
 cleanupTests

@@ -27,6 +27,19 @@ chgtol = 1e-16         ran                     ran, 0.024 mV, 2.43 s
 =====================  ======================  =========================
 
 The overload run took 2.24 s to its stop and 2.43 s with the tighter
-tolerance. ``bench/gmin.inc`` now sets ``chgtol=1e-16`` beside gmin, which
+tolerance. ``bench/gmin.inc`` first set ``chgtol=1e-16`` beside gmin, which
 sets the tolerance below the charge that matters on the input nodes instead
 of lowering the order of integration everywhere.
+
+With the hold resistance in dw_feedback, the model bench's stage deck at
+slow_cold then stopped at 1e-16 too, in INP's area diode at 123 us of one
+of its 2 ms runs with a 20 us maximum step. The same deck ran at 1e-17 C, at
+gmin 1e-14 S and with maxord 1; a 5 us maximum step stopped it at 165 us and
+10 us ran. ``bench/gmin.inc`` now sets ``chgtol=1e-17``.
+
+The tighter tolerance also tightens the step under the burst bench's
+carrier, and its run at tt took 21 minutes against 16 at ngspice's own
+tolerance, with RFIN at 23.5 against 22.4 mV (less of the damping in the
+failure note on gear damping the L-match). The burst bench starts from a
+held operating point, where the junctions never stopped a run, and keeps
+ngspice's own tolerance.

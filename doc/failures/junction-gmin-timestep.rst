@@ -56,3 +56,7 @@ INP's junction, a deck that had run at 1e-16 on the commit before. The same
 deck ran through at 1e-15, 1e-14, 1e-13 and 1e-12 S (scratch runs), so
 ``bench/gmin.inc`` now gives 1e-15 S: 1.5 aA across a junction at rest, and
 1.5 uV at AMP after an overload from INN's junctions to AMP.
+
+The power-up benches now include ``bench/gmin.inc`` as well and run at
+1e-15 S, with the charge tolerance that it sets since (failure note on the
+junctions' charge tolerance).

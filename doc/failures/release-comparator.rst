@@ -105,3 +105,9 @@ The release_strong row stays unmet at slow_cold with 3.034 us against 3.0 us
 slow_cold, tt and fast_hot. Closing it needs a shorter tail of AMP below the
 stage's 0.2 V limit level, which belongs to dw_ota's sizing, or a smaller
 hysteresis, which the noise at AMP does not allow.
+
+With the stage's hold resistance and the timer's own bias in place
+(failure note on the hold mode's stability) the release bench read 2.307,
+2.917 and 1.600 us at tt, slow_cold and fast_hot, core extracted, with
+AMP's share at slow_cold 3.70 us and the comparator's 1.04 us, and the row
+is met. What moved AMP's and the comparator's shares was not traced.

@@ -308,16 +308,31 @@ inversion, so the signal arm's average source voltage rises by about
 A^2/(4 n^2 Ut) for a gate amplitude A, while the replica arm cancels supply
 and temperature. The baseband stage amplifies DETP minus DETN by ten around
 VREF. The comparator trips when AMP exceeds VTH, which the trim places 7 mV
-above rest. READY holds the comparator's output low and the stage's inputs
-shorted until about 110 us after the supply is up (tt). READY rises in
-about 2 ns from a buffer whose last stage runs from VBAT through 2 Mohm into
-2 pF, so that the hold switches open fast, leaving AMP within 0.15 mV of
-where they held it, while supply ripple reaches their gates only through
-that filter. The two input nodes carry the same capacitance (INN has a
-copy of XRP's gate load), so that the switches' charge moves INN and INP
-alike, and AMP has three unit capacitors to VSS, so that READY's edge,
-which reaches AMP through XSN's gate over its well, drives little charge into
-INN while XSN is closing.
+above rest.
+
+While READY is low the comparator's output is held low and the stage is
+held at its rest: XSP ties INP to VREF, and XSN closes the amplifier from
+AMP to INN through the hold resistance XSR0 and XSR1, about 25 Mohm. Above
+about 10 kHz Cf carries that loop as in use, so the hold mode has the
+stage's own margin instead of a unity-gain loop's, and it follows the
+supply ramp and the bias settling without ringing. READY's timer in
+dw_reference runs only once the cell stands above VREF by a gate-source
+voltage and a saturation voltage, the input pair's headroom (READY rises
+at VBAT 1.72 to 2.0 V on a 1 ms ramp), and READY rises about 100 us later
+at tt, when the reference and the detector have settled. The timer's
+first stage has a bias of its own, so that its decision does not move
+VREF while the hold follows it.
+
+READY rises in about 2 ns from a buffer whose last stage runs from VBAT
+through 2 Mohm into 2 pF, so that the hold switches open fast, leaving AMP
+within 0.15 mV of where they held it, while supply ripple reaches their
+gates only through that filter. The two input nodes carry the same
+capacitance (INN has a copy of XRP's gate load), so that the switches'
+charge moves INN and INP alike. AMP has three unit capacitors to VSS, so
+that READY's edge, which reaches AMP through XSN's gate over its well,
+drives little charge into INN while XSN is closing, and XSN's source HN
+has three more, which take the charge that READY's edge drives into it
+behind the hold resistance.
 
 TRIM = 00000 places the trip point about 30 mV above rest, and each higher
 code lowers it by 1.6 mV. The production trim holds the part at 27 C and
@@ -333,9 +348,9 @@ few millivolts of zero bias at rest. Neither the PSP model nor Magic's
 extraction gives these junctions their leakage, so every bench that holds
 dw_feedback adds the kit's p+ to n-well diode (dpantenna) at the drawn area
 and perimeter of each diffusion (`cells/dw_junctions.spice`) and runs at a
-gmin of 1e-15 S (1e-12 S in the runs from a supply ramp, where the
-femtoamperes do not count). A bench without the diodes or the gmin stops with a
-message naming what is missing.
+gmin of 1e-15 S with a charge tolerance of 0.1 fC (`bench/gmin.inc`). A
+bench without the diodes or the gmin stops with a message naming what is
+missing.
 
 A strong carrier would drive the stage into its rail and INP 0.22 V above
 VREF, which forward biases XRP's source against its well. An input-side
