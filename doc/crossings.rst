@@ -4,8 +4,9 @@ Crossings
 The corners of CI pair slow transistors with the cold end, the low supply and
 slow passives, and fast transistors with the hot end, the high supply and fast
 passives. The crossings below take the other combinations that the
-specification's ranges allow. Each block's shortest bench runs once at each
-of them on the schematic, outside CI. ``make crossings`` runs them through
+specification's ranges allow. Each block's shortest bench and the whole
+chain's power-up run once at each of them, with dw_detector, dw_feedback and
+dw_ota extracted as in CI, outside CI. ``make crossings`` runs them through
 ``bench/crossings.tcl``, which also writes this page, and fails when a run
 fails or its console cannot be read. A missed row is reported here and does
 not fail the target.
@@ -42,45 +43,55 @@ Rows
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
    * - ``settling``
-     - met: 1.83794 us (at most 5)
-     - met: 4.19163 us (at most 5)
-     - met: 2.12719 us (at most 5)
-     - met: 3.60891 us (at most 5)
+     - met: 1.74084 us (at most 5)
+     - met: 4.0632 us (at most 5)
+     - met: 2.03835 us (at most 5)
+     - met: 3.48322 us (at most 5)
    * - ``phase_margin``
-     - met: 92.34607 deg (at least 60)
-     - met: 98.01857 deg (at least 60)
-     - met: 93.92304 deg (at least 60)
-     - met: 96.47883 deg (at least 60)
+     - met: 82.3886 deg (at least 60)
+     - met: 88.98322 deg (at least 60)
+     - met: 84.09209 deg (at least 60)
+     - met: 87.29612 deg (at least 60)
    * - ``startup``
-     - met: 21.15266 us (at most 50)
-     - met: 18.31931 us (at most 50)
-     - met: 26.15847 us (at most 50)
-     - met: 19.04374 us (at most 50)
+     - met: 20.92768 us (at most 50)
+     - met: 18.36832 us (at most 50)
+     - met: 25.80533 us (at most 50)
+     - met: 18.45338 us (at most 50)
    * - ``input_resistance``
-     - met: 226.1441 kohm (at least 50)
-     - met: 405.2252 kohm (at least 50)
-     - met: 263.8897 kohm (at least 50)
-     - met: 346.3813 kohm (at least 50)
+     - met: 149.9303 kohm (at least 50)
+     - met: 193.2653 kohm (at least 50)
+     - met: 160.3503 kohm (at least 50)
+     - met: 179.668 kohm (at least 50)
    * - ``gate_ratio``
-     - met: 0.9332406 (at least 0.9)
-     - met: 0.9496595 (at least 0.9)
-     - met: 0.9362219 (at least 0.9)
-     - met: 0.947252 (at least 0.9)
+     - met: 0.922683 (at least 0.9)
+     - met: 0.9425278 (at least 0.9)
+     - met: 0.9260507 (at least 0.9)
+     - met: 0.9397105 (at least 0.9)
    * - ``threshold_step``
      - met: 1.578 mV (at most 2)
      - met: 1.6617 mV (at most 2)
      - met: 1.751 mV (at most 2)
-     - met: 1.4583 mV (at most 2)
+     - met: 1.4582 mV (at most 2)
+   * - ``powerup_quiet``
+     - met: 0 (at most 0)
+     - met: 0 (at most 0)
+     - met: 0 (at most 0)
+     - met: 0 (at most 0)
+   * - ``false_wakes``
+     - met: 0 wakes (at most 0)
+     - met: 0 wakes (at most 0)
+     - met: 0 wakes (at most 0)
+     - met: 0 wakes (at most 0)
    * - ``amp_offset``
-     - met: 1.524216 mV (at most 10)
-     - met: 0.7813564 mV (at most 10)
-     - met: 1.26845 mV (at most 10)
-     - met: 0.9462246 mV (at most 10)
+     - met: 0.3887019 mV (at most 10)
+     - met: 0.1878794 mV (at most 10)
+     - met: 0.2397113 mV (at most 10)
+     - met: 0.2916079 mV (at most 10)
    * - ``ripple_margin``
-     - met: 4.30861 mV (at least 2)
-     - met: 3.887484 mV (at least 2)
-     - met: 4.193065 mV (at least 2)
-     - met: 5.085846 mV (at least 2)
+     - met: 5.922648 mV (at least 2)
+     - met: 6.040739 mV (at least 2)
+     - met: 4.832882 mV (at least 2)
+     - met: 5.217875 mV (at least 2)
    * - ``ripple_double``
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
@@ -103,28 +114,28 @@ Runs
      - Minutes
    * - fast_low_supply
      - ff, 70 C, 2.0 V, VDDL 1.32 V, passives bcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner fast_hot --at vdd=2.0 --samples 0 -j 4 --out build/crossings/fast_low_supply``
-     - 3356699
-     - 2026-12-25 09:36 UTC
-     - 6.5
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst powerup --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/fast_low_supply``
+     - 7dd9512
+     - 2026-12-26 22:05 UTC
+     - 10.9
    * - slow_high_supply
      - ss, 0 C, 2.8 V, VDDL 1.08 V, passives wcs
-     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst --corner slow_cold --at vdd=2.8 --samples 0 -j 4 --out build/crossings/slow_high_supply``
-     - 3356699
-     - 2026-12-25 09:43 UTC
-     - 7.9
+     - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst powerup --corner slow_cold --at vdd=2.8 --samples 0 -j 2 --out build/crossings/slow_high_supply``
+     - 7dd9512
+     - 2026-12-26 22:05 UTC
+     - 15.8
    * - slow_fast_passives
      - ss, 0 C, 2.0 V, VDDL 1.08 V, passives bcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner slow_cold_rc_fast --samples 0 -j 4 --out build/crossings/slow_fast_passives``
-     - 3356699
-     - 2026-12-25 09:51 UTC
-     - 7.9
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst powerup --corner slow_cold_rc_fast --samples 0 -j 2 --out build/crossings/slow_fast_passives``
+     - 7dd9512
+     - 2026-12-26 22:05 UTC
+     - 15.2
    * - fast_slow_passives
      - ff, 70 C, 2.8 V, VDDL 1.32 V, passives wcs
-     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst --corner fast_hot_rc_slow --samples 0 -j 4 --out build/crossings/fast_slow_passives``
-     - 3356699
-     - 2026-12-25 09:59 UTC
-     - 6.6
+     - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst powerup --corner fast_hot_rc_slow --samples 0 -j 2 --out build/crossings/fast_slow_passives``
+     - 7dd9512
+     - 2026-12-26 22:05 UTC
+     - 11.2
 
 Figures
 -------
@@ -145,25 +156,25 @@ startup
      - slow_fast_passives
      - fast_slow_passives
    * - ``iref_end``
-     - 9.1995e-08
-     - 3.3292e-08
-     - 6.1441e-08
-     - 4.9688e-08
+     - 9.1997e-08
+     - 3.3293e-08
+     - 6.1474e-08
+     - 4.9671e-08
    * - ``iref_na``
-     - 91.995
-     - 33.292
-     - 61.441
-     - 49.688
+     - 91.997
+     - 33.293
+     - 61.474
+     - 49.671
    * - ``settle_time``
-     - 2.1153e-05
-     - 1.8319e-05
-     - 2.6158e-05
-     - 1.9044e-05
+     - 2.0928e-05
+     - 1.8368e-05
+     - 2.5805e-05
+     - 1.8453e-05
    * - ``settle_us``
-     - 21.153
-     - 18.319
-     - 26.158
-     - 19.044
+     - 20.928
+     - 18.368
+     - 25.805
+     - 18.453
    * - ``vbat_end``
      - 2
      - 2.8
@@ -171,24 +182,24 @@ startup
      - 2.8
    * - ``ready_end``
      - 2
-     - 1.6142e-12
-     - 1.9841
-     - -2.4298e-08
+     - 2.4213e-12
+     - 1.9555
+     - -7.377e-10
    * - ``ready_time``
-     - 6.0368e-05
+     - 6.2038e-05
      - not printed
-     - 9.6271e-05
+     - 9.9417e-05
      - not printed
    * - ``ready_us``
-     - 60.368
+     - 62.038
      - not printed
-     - 96.271
+     - 99.417
      - not printed
    * - ``ready_ramp_v``
-     - 0.031811
-     - 0.044168
-     - 0.055664
-     - 0.026344
+     - 0.031636
+     - 0.044185
+     - 0.055799
+     - 0.026293
 
 input
 ~~~~~
@@ -202,20 +213,20 @@ input
      - slow_fast_passives
      - fast_slow_passives
    * - ``input_kohm``
-     - 226.14
-     - 405.23
-     - 263.89
-     - 346.38
+     - 149.93
+     - 193.27
+     - 160.35
+     - 179.67
    * - ``input_ff``
-     - 17.823
-     - 16.393
-     - 17.021
-     - 17.182
+     - 25.821
+     - 23.868
+     - 24.911
+     - 24.794
    * - ``gate_ratio``
-     - 0.93324
-     - 0.94966
-     - 0.93622
-     - 0.94725
+     - 0.92268
+     - 0.94253
+     - 0.92605
+     - 0.93971
 
 settle
 ~~~~~~
@@ -228,46 +239,56 @@ settle
      - slow_high_supply
      - slow_fast_passives
      - fast_slow_passives
+   * - ``junction_gmin``
+     - 1e-15
+     - 1e-15
+     - 1e-15
+     - 1e-15
+   * - ``junction_area_um2``
+     - 0.102
+     - 0.102
+     - 0.102
+     - 0.102
    * - ``rest``
-     - -0.0015242
-     - -0.00078136
-     - -0.0012684
-     - -0.00094622
+     - -0.0003887
+     - -0.00018788
+     - -0.00023971
+     - -0.00029161
    * - ``high``
-     - 0.1966
-     - 0.19758
-     - 0.19674
-     - 0.1975
+     - 0.19425
+     - 0.19649
+     - 0.19567
+     - 0.19608
    * - ``low``
-     - -0.0015585
-     - -0.00078196
-     - -0.0012735
-     - -0.00097624
+     - -0.00042874
+     - -0.00019938
+     - -0.00025184
+     - -0.00032739
    * - ``exit_up``
-     - 4.1823e-05
-     - 4.4158e-05
-     - 4.2108e-05
-     - 4.3582e-05
+     - 4.1652e-05
+     - 4.3992e-05
+     - 4.1987e-05
+     - 4.3416e-05
    * - ``exit_down``
-     - 6.1838e-05
-     - 6.4192e-05
-     - 6.2127e-05
-     - 6.3609e-05
+     - 6.1741e-05
+     - 6.4063e-05
+     - 6.2038e-05
+     - 6.3483e-05
    * - ``settling_us``
-     - 1.8379
-     - 4.1916
-     - 2.1272
-     - 3.6089
+     - 1.7408
+     - 4.0632
+     - 2.0383
+     - 3.4832
    * - ``amp_offset_mv``
-     - 1.5242
-     - 0.78136
-     - 1.2685
-     - 0.94622
+     - 0.3887
+     - 0.18788
+     - 0.23971
+     - 0.29161
    * - ``amp_step_mv``
-     - 198.12
-     - 198.36
-     - 198.01
-     - 198.45
+     - 194.64
+     - 196.68
+     - 195.91
+     - 196.37
 
 loop
 ~~~~
@@ -282,39 +303,49 @@ loop
      - fast_slow_passives
    * - ``settled_ready_v``
      - 2
-     - 2.7832
+     - 2.7823
      - 1.9999
-     - 2.7921
+     - 2.7916
+   * - ``junction_gmin``
+     - 1e-15
+     - 1e-15
+     - 1e-15
+     - 1e-15
+   * - ``junction_area_um2``
+     - 0.102
+     - 0.102
+     - 0.102
+     - 0.102
    * - ``op_shift_mv``
-     - 0.50248
-     - 0.2889
-     - 0.44514
-     - 0.31989
+     - 0.38605
+     - 0.13619
+     - 0.26952
+     - 0.18963
    * - ``op_ready_v``
      - 2
      - 2.8
      - 2
      - 2.8
    * - ``unity``
-     - 4.8782e+05
-     - 2.3488e+05
-     - 4.3305e+05
-     - 2.6594e+05
+     - 4.2941e+05
+     - 2.0938e+05
+     - 3.8088e+05
+     - 2.373e+05
    * - ``phase_deg``
-     - -87.654
-     - -81.981
-     - -86.077
-     - -83.521
+     - -97.611
+     - -91.017
+     - -95.908
+     - -92.704
    * - ``phase_margin_deg``
-     - 92.346
-     - 98.019
-     - 93.923
-     - 96.479
+     - 82.389
+     - 88.983
+     - 84.092
+     - 87.296
    * - ``unity_gain_khz``
-     - 487.82
-     - 234.88
-     - 433.05
-     - 265.94
+     - 429.41
+     - 209.38
+     - 380.88
+     - 237.3
 
 threshold
 ~~~~~~~~~
@@ -351,10 +382,10 @@ threshold
      - 1.578
      - 1.6617
      - 1.751
-     - 1.4583
+     - 1.4582
    * - ``step_min_mv``
      - 1.5512
-     - 1.6352
+     - 1.6353
      - 1.7354
      - 1.4228
    * - ``trip_at_code0_mv``
@@ -376,7 +407,7 @@ threshold
      - 0.1
      - 0.2
      - 0
-     - 0.8
+     - 0.9
 
 ripple
 ~~~~~~
@@ -390,40 +421,40 @@ ripple
      - slow_fast_passives
      - fast_slow_passives
    * - ``trim_code``
-     - 16
-     - 16
+     - 15
+     - 15
      - 16
      - 15
    * - ``amp_pp_mv``
-     - 4.6082
-     - 3.8201
-     - 4.6389
-     - 3.5744
+     - 3.4275
+     - 2.9202
+     - 3.1955
+     - 2.9928
    * - ``vth_pp_mv``
-     - 4.1427
-     - 2.9544
-     - 3.9338
-     - 3.0954
+     - 3.8983
+     - 3.4008
+     - 3.6759
+     - 3.4544
    * - ``amp_spike_mv``
-     - 2.7742
-     - 2.6215
-     - 2.8544
-     - 2.5708
+     - 1.8001
+     - 1.5878
+     - 1.7134
+     - 1.63
    * - ``margin_mv``
-     - 4.3086
-     - 3.8875
-     - 4.1931
-     - 5.0858
+     - 5.9226
+     - 6.0407
+     - 4.8329
+     - 5.2179
    * - ``comparator_toggles``
      - 0
      - 0
      - 0
      - 0
    * - ``margin_double_mv``
-     - 2.2561
-     - 2.0243
-     - 1.9225
-     - 3.3366
+     - 5.1598
+     - 5.3609
+     - 4.2412
+     - 4.3909
    * - ``toggles_double``
      - 0
      - 0
@@ -442,8 +473,8 @@ burst
      - slow_fast_passives
      - fast_slow_passives
    * - ``trim_code``
-     - 16
-     - 16
+     - 15
+     - 15
      - 16
      - 15
    * - ``decided_bits``
@@ -452,21 +483,93 @@ burst
      - 2
      - 2
    * - ``rfin_mv``
-     - 22.765
-     - 23.153
-     - 22.946
-     - 22.994
+     - 22.211
+     - 22.585
+     - 22.359
+     - 22.434
    * - ``det_mv``
-     - 2.9767
-     - 3.6313
-     - 3.5206
-     - 3.0002
+     - 2.3661
+     - 3.1379
+     - 2.9522
+     - 2.4843
    * - ``amp_mv``
-     - 18.806
-     - 27.856
-     - 24.614
-     - 21.425
+     - 18.169
+     - 27.045
+     - 24.061
+     - 20.53
    * - ``bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+
+powerup
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_low_supply
+     - slow_high_supply
+     - slow_fast_passives
+     - fast_slow_passives
+   * - ``junction_gmin``
+     - 1e-15
+     - 1e-15
+     - 1e-15
+     - 1e-15
+   * - ``junction_area_um2``
+     - 0.102
+     - 0.102
+     - 0.102
+     - 0.102
+   * - ``false_wakes``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``strobes_max``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``ready_at``
+     - 7.0323e-05
+     - 0.00019057
+     - 0.00011062
+     - 0.00012014
+   * - ``amp_at_ready``
+     - 0.88652
+     - 0.93239
+     - 0.98672
+     - 0.81621
+   * - ``vref_at_ready``
+     - 0.8869
+     - 0.93258
+     - 0.98697
+     - 0.81651
+   * - ``rx_min``
+     - 1.32
+     - 1.0799
+     - 1.0799
+     - 1.32
+   * - ``rail``
+     - 1.32
+     - 1.08
+     - 1.08
+     - 1.32
+   * - ``ready_us``
+     - 65.323
+     - 185.57
+     - 105.62
+     - 115.14
+   * - ``amp_step_mv``
+     - 0.3851
+     - 0.1922
+     - 0.2434
+     - 0.3017
+   * - ``carrier_seen``
      - 0
      - 0
      - 0

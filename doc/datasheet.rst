@@ -41,9 +41,14 @@ comparator (dw_comparator) has internal hysteresis and trips when AMP
 exceeds VTH, which dw_threshold places above VREF by the trimmed amount. Its
 output inverter on VDDL drives ``RX_N`` low while a carrier is seen.
 
-After power-up, READY holds the comparator's output low and shorts the
-stage's inputs until the stage has settled. An unpowered or unbiased cell
-side leaves RX_N reading no carrier.
+While READY is low, the comparator's output is held low and the stage is
+held at its rest: INP on VREF, and INN closed to AMP through a hold
+resistance of about 25 Mohm, above whose corner Cf carries the loop as in
+use, so that the held stage follows the supply ramp without ringing.
+READY's timer runs only once the cell stands an input pair's headroom above
+VREF, and READY rises when it has run, 114 us after the start of a 10 us
+cell ramp at tt (Power-up, below). An unpowered or unbiased cell side leaves RX_N reading no
+carrier.
 
 The correlator samples the synchronised RX_N at 800 kHz. It arms once it has
 seen 8 consecutive idle samples after reset. The first carrier sample after
@@ -81,10 +86,6 @@ The burst bench prints the levels of the chain at the peak of the burst.
      - 24.0 / 23.4
      - 27.5 / 26.8
      - 19.0 / 18.6
-   * - READY after the start of the supply ramp (us, powerup bench)
-     - 112 / 112
-     - 196 / 195
-     - 60 / 60
 
 The burst bench integrates with gear at reltol 1e-3, which damps the
 L-match's resonance, so these levels read low. The model bench's
@@ -224,16 +225,16 @@ The sign-off corners are these.
      - 1.32
      - 70
 
-Each block's shortest bench also ran once at the four crossings of these
-ranges on the schematic of commit 3356699, and every row was met there
-(Crossings, section Rows).
+Each block's shortest bench and the whole chain's power-up also ran once at
+the four crossings of these ranges with the core extracted, on commit
+7dd9512, and every row was met there (Crossings, section Rows).
 
 Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/dogwatch.toml`` in the
-CI run of commit e85d08f, which ended SIGNOFF OPEN with every miss in
-``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
+CI run of commit 7dd9512, which ended SIGNOFF PASS; the stretch rows that
+it missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
 dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
 dw_comparator simulated from their schematics. The startup and threshold
 benches hold no drawn block, so their figures are schematic. A model
@@ -242,7 +243,7 @@ by the model bench from runs of the extracted core. The first version's
 figures are in the same tables of the CI runs of commits abdb7c1
 (schematic) and cc75b78 and 0b225c4 (extracted).
 
-.. list-table:: Rows of the specification (CI run of e85d08f)
+.. list-table:: Rows of the specification (CI run of 7dd9512)
    :header-rows: 1
    :widths: 30 8 12 14 14 14
 
@@ -273,63 +274,63 @@ figures are in the same tables of the CI runs of commits abdb7c1
    * - Settling to 1% of a 0.2 V output step into the comparator (us)
      - 5 max
      - extracted
-     - 2.91
-     - 4.24
-     - 1.81
+     - 2.81
+     - 4.09
+     - 1.73
    * - Phase margin of the baseband stage (deg)
      - 60 min
      - extracted
-     - 89.0
-     - 90.7
-     - 85.7
+     - 86.4
+     - 88.4
+     - 82.8
    * - Reference current within 5% of final after a 10 us ramp (us)
      - 50 max
      - schematic
-     - 21.0
-     - 32.6
-     - 17.6
-   * - Rising trip point against target after trim, worst of 20 mismatch samples (mV)
+     - 20.6
+     - 31.9
+     - 17.3
+   * - Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV)
      - 1.5 max
      - extracted
-     - 0.87 (sample 12)
+     - 0.76 (sample 13)
      -
      -
    * - Trip point sigma before trim (mV, printed)
      - 
      - extracted
-     - 3.31
+     - 3.58
      -
      -
    * - Current from both rails at 2.8 V and 27 C (uA)
      - 6 max
      - extracted
-     - 2.66
+     - 2.70
      -
      -
    * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
      - 1 max
      - model
-     - 0.28
-     - 0.23
-     - 0.34
+     - 0.25
+     - 0.18
+     - 0.32
    * - Sensitivity, lowest RF level that wakes (dBm, stretch)
      - -50
      - model
      - -51
      - -51
-     - -49
+     - -50
    * - Supply rejection at 100 kHz (dB, stretch)
      - 40 min
      - extracted
-     - 33.9
-     - 32.8
-     - 37.0
+     - 34.0
+     - 33.4
+     - 37.1
    * - Noise at AMP, a .noise estimate (mV rms, stretch)
      - 1 max
      - extracted
-     - 0.92
-     - 0.84
-     - 1.05
+     - 0.91
+     - 0.83
+     - 1.04
    * - Self-checking correlator bench around the model, failed checks
      - 0
      - logic
@@ -361,15 +362,14 @@ figures are in the same tables of the CI runs of commits abdb7c1
      -
      -
 
-The stretch rows of supply rejection, of noise at fast_hot and of the
-model's sensitivity at fast_hot are missed, and the sign-off lists them as
-open. The current and the trim rows
+The stretch rows of supply rejection and of noise at fast_hot are missed,
+and the sign-off lists them as open. The current and the trim rows
 are specified at tt alone. Logic and flow rows have no process corner, since
 the flow script times the slow and fast libraries itself.
 
 The project holds the design to further rows of its own.
 
-.. list-table:: Design rows (CI run of e85d08f)
+.. list-table:: Design rows (CI run of 7dd9512)
    :header-rows: 1
    :widths: 34 8 12 14 14 14
 
@@ -382,9 +382,9 @@ The project holds the design to further rows of its own.
    * - VTH minus the peak of AMP under the 50 mV ripple (mV)
      - 2 min
      - extracted
-     - 5.84
-     - 5.90
-     - 5.84
+     - 5.81
+     - 6.07
+     - 5.88
    * - Comparator toggles with the ripple doubled to 100 mV
      - 0
      - extracted
@@ -394,39 +394,39 @@ The project holds the design to further rows of its own.
    * - AMP 20 us after READY rises against READY held low, whole chain (mV)
      - 0.15
      - extracted
-     - 0.017
-     - 0.006
-     - 0.024
+     - 0.014
+     - 0.004
+     - 0.008
    * - The same with 1 aF more from READY to INN or to INP, the worse (mV)
      - 0.15
      - extracted
-     - 0.086
-     - 0.052
-     - 0.101
+     - 0.087
+     - 0.050
+     - 0.085
    * - Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV)
      - 1.5
      - extracted
-     - 0.79 (sample 12)
+     - 0.93 (sample 17)
      -
      -
    * - AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV)
      - 2
      - extracted
-     - 0.054
-     - 0.005
-     - 0.640
+     - 0.053
+     - 0.002
+     - 0.681
    * - RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us)
      - 3.0
      - extracted
-     - 1.24
-     - 1.78
-     - 0.73
+     - 1.21
+     - 1.75
+     - 0.71
    * - RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us)
      - 3.0
      - extracted
-     - 2.55
-     - 3.23
-     - 1.76
+     - 2.31
+     - 2.92
+     - 1.60
    * - Input resistance at 403 MHz (kohm)
      - 50 min
      - extracted
@@ -448,7 +448,7 @@ The project holds the design to further rows of its own.
    * - Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV)
      - 2
      - schematic
-     - 1.81
+     - 1.84
      -
      -
    * - False wakes during a supply ramp, CODE 0xFF / 0xF0
@@ -475,14 +475,113 @@ The project holds the design to further rows of its own.
      - 0.25
      - 0.19
      - 0.39
+   * - AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV)
+     - 10
+     - extracted
+     - 3.62 (sample 4)
+     -
+     -
+   * - Carrier seen in the same power-ups at TRIM 00000
+     - 0
+     - extracted
+     - 0
+     -
+     -
 
-The lengthening after a 0.25 V step misses its 3.0 us at slow_cold and is
-listed as open, with its three recorded attempts. Whether the chain still
+Whether the chain still
 wakes 0.5 ms after a -20 dBm, 80 us overload is not recorded yet, because the run needs reltol 1e-5 and about 8 hours of one
 core a corner. The stage-level overload row above is met. A run of the
 burst bench's chain at -20 dBm (tt, core extracted, reltol 1e-4) on the
 first version, without the input limit, decided bits 1 then 0 correctly, with AMP at the rail 1.90 V above rest and RX_N released
 5.4 us after the carrier ended.
+
+Power-up
+--------
+
+``signoff run signoff/powerup.toml`` powers the whole chain up from 0 V,
+core extracted, with VDDL up, TRIM 00000, the RF port terminated through
+the L-match and no RF, at the three corners and at the two crossings that
+the specification names for the block benches: ss, 0 C, 2.0 V with passives
+bcs (slow_cold_rc_fast), and ff, 70 C, 2.0 V with passives bcs
+(fast_hot_low_supply). The cell ramps from 0 V to the corner's supply in
+10 us, or in 1 ms. Its figures come from the CI run of 7dd9512, which
+ended SIGNOFF PASS. The trim bench's 20 samples at tt are each powered up
+the same way before their trim (design rows above).
+
+.. list-table:: Power-up rows, extracted (CI run of 7dd9512)
+   :header-rows: 1
+   :widths: 34 8 10 10 10 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_rc_fast
+     - fast_hot_low_supply
+   * - Phase margin of the stage while READY holds it (deg)
+     - 60 min
+     - 67.1
+     - 63.6
+     - 70.3
+     - 67.7
+     - 69.9
+   * - AMP minus VREF 20 us after READY, 10 us ramp (mV)
+     - 10
+     - 0.27
+     - 0.19
+     - 0.42
+     - 0.24
+     - 0.39
+   * - The same, worst of 8 mismatch samples (mV)
+     - 10
+     -
+     - 3.62 (sample 4)
+     - 3.59 (sample 4)
+     -
+     -
+   * - AMP minus VREF 20 us after READY, 1 ms ramp (mV)
+     - 10
+     - 0.63
+     - 0.19
+     - 0.78
+     -
+     -
+   * - RX_N shows carrier at TRIM 00000, every run above
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - READY after the start of the 10 us ramp (us, printed)
+     -
+     - 114
+     - 198
+     - 62
+     - 106
+     - 65
+   * - VBAT when READY rises on the 1 ms ramp (V, printed)
+     -
+     - 1.89
+     - 2.00
+     - 1.72
+     -
+     -
+   * - AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed)
+     -
+     - -6.9
+     - -0.2
+     - -8.7
+     -
+     -
+
+READY rises once the cell stands an input pair's headroom above VREF and
+the timer has then run, so on the 1 ms ramp at tt and fast_hot it rises
+before the cell has reached its supply. VREF still climbs with the cell after that, and the
+stage's high-pass, whose corner is below 20 Hz, brings AMP back to VREF
+over seconds. Until then a part powered up on a slow ramp at fast_hot
+needs up to 8.7 mV more signal to trip, 0.87 mV at DETP.
 
 Baseband stage
 --------------
@@ -507,10 +606,16 @@ keeps the INP pseudo-resistor's source from forward bias and shortens the
 release after a strong bit. At rest the limit takes about 1% of the
 -45 dBm signal at fast_hot.
 
-The hold switches short INN to AMP and INP to VREF until READY rises. INN
-carries a copy of the INP pseudo-resistor's gate load, so that both input
-nodes have the same capacitance and the switches' charge moves them alike,
-and AMP is loaded by three unit capacitors to VSS against READY's edge. The
+The hold switches tie INP to VREF and close INN to AMP until READY rises,
+INN's through a hold resistance of two long pMOS channels with their gates
+on VSS, about 25 Mohm. Above its corner of about 10 kHz Cf carries the
+hold loop as in use, so the held stage keeps a phase margin of 63.6 to
+70.3 degrees (Power-up, above). INN carries a copy of the INP pseudo-resistor's
+gate load, so that both input nodes have the same capacitance and the
+switches' charge moves them alike. AMP is loaded by three unit capacitors
+to VSS against READY's edge, and the node between the hold resistance and
+the INN switch by three more, which take the charge that READY's edge
+drives into it. The
 drawn switches are shielded from READY (no extracted capacitance from
 READY to INN or INP), and the shift that READY leaves at AMP is judged
 together with the trim error of the same mismatch sample, since it decays
@@ -585,9 +690,9 @@ corner, then moves to its corner's temperature and supply.
    trim bench at tt: at the nominal code before trim (signed), and after
    trim (the figure of the trim row, absolute).
 
-At code 14 the untrimmed trip point lay 4.45 mV above the 7 mV target on
-average over the 20 samples of the CI run of 0b225c4, and the trimmed codes
-ran from 13 to 20, most near 17. The trim range of 31 codes covers that
+At code 14 the untrimmed trip point lay 2.57 mV above the 7 mV target on
+average over the 20 samples of the CI run of 7dd9512, and the trimmed codes
+ran from 11 to 19, most near 15. The trim range of 31 codes covers that
 offset with margin on both sides, so the nominal code of the plan was left
 as it is.
 
@@ -709,17 +814,18 @@ a frame, and its reset test fails on any unknown output.
 Current by block
 ----------------
 
-The current bench gives 2.66 uA from both rails at tt with the core
-extracted (2.19 uA from the cell and 0.48 uA from VDDL, CI run of commit
-e85d08f). It runs at a gmin of 1e-10 S, whose current adds to the figure,
+The current bench gives 2.70 uA from both rails at tt with the core
+extracted (2.20 uA from the cell and 0.50 uA from VDDL, CI run of commit
+7dd9512). It runs at a gmin of 1e-10 S, whose current adds to the figure,
 so the figure is an upper bound. The block figures
-come from hand runs of each block's schematic at tt. The detector ran with
+come from hand runs of each block's schematic at tt, dw_reference's after
+the timer's own bias of commit 7dd9512. The detector ran with
 an ideal 50 nA bias in place of dw_reference, and the correlator as its gate
 netlist on the kit's transistors with the clock running. These runs predate
 the output diode of dw_ota, whose current is taken from the sizing and was
 not run on its own. The comparator's figure adds the 10 nA of its clamp,
 from two scratch runs of the current bench with and without it. The block
-figures add up to 2.27 uA, and the difference from the bench has not been
+figures add up to 2.29 uA, and the difference from the bench has not been
 traced.
 
 .. list-table::
@@ -728,7 +834,7 @@ traced.
    * - Block
      - Current at tt
    * - dw_reference
-     - 0.34 uA
+     - 0.36 uA
    * - dw_detector
      - 0.30 uA
    * - dw_feedback
@@ -748,7 +854,7 @@ Layout
 dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
 in ``layout/`` from the kit's device generators, and every bench simulates
 their extracted layout. Each has its own analog sign-off, which passed with
-DRC and LVS clean in the CI run of commit e85d08f. The kit's KLayout
+DRC and LVS clean in the CI run of commit 7dd9512. The kit's KLayout
 antenna deck runs on each of them as a row of that sign-off, and found no
 violation; no density deck runs on these cells. dw_reference,
 dw_threshold and dw_comparator are not drawn yet, and the correlator is
@@ -774,7 +880,8 @@ routed on its own by the flow bench, not yet joined to the analog layout.
        core inside a ring of 26 dummies on VREF, the P half the mirror image
        of the N half, Cf point-symmetric about the Cin centre, the inputs
        side by side on the edge that faces dw_ota, READY outside the ring
-       and shielded from INN and INP at the hold switches
+       and shielded from INN and INP at the hold switches, the hold
+       resistance as two 50 um channels in the hold switches' n-well
    * - dw_ota
      - 2591
      - input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well,
@@ -782,7 +889,7 @@ routed on its own by the flow bench, not yet joined to the analog layout.
        0.4 um fingers as ten rows on one centroid, the 112.6 um zero
        resistor as eight strips in series
 
-.. list-table:: Rows of each drawn block, extracted (CI run of e85d08f)
+.. list-table:: Rows of each drawn block, extracted (CI run of 7dd9512)
    :header-rows: 1
 
    * - Block
@@ -800,9 +907,9 @@ routed on its own by the flow bench, not yet joined to the analog layout.
    * - dw_feedback
      - closed-loop gain Cin over Cf against 10 (%)
      - 2
-     - 1.61
-     - 1.48
-     - 1.78
+     - 1.64
+     - 1.51
+     - 1.83
    * - dw_feedback
      - READY to INN and to INP in the extracted layout (aF)
      - 0.5

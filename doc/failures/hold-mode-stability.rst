@@ -125,10 +125,18 @@ RT and RX. ``bench::ngspice`` had made every start whose text began with
 the first one a line of the deck at once, so the first start was never
 tried alone; each start is now tried by itself.
 
-The same runs on the repaired circuit, core extracted (``signoff run
-signoff/powerup.toml``): margin 63.6 to 70.3 degrees, AMP within 0.42 mV of
-VREF 20 us after READY at the five corners, within 3.6 mV over the 16
-mismatch samples, and within 0.78 mV after the 1 ms ramps, with no carrier
-in any run. On the 1 ms ramp at fast_hot and tt AMP still follows the rest
-of the ramp by about 8 mV per volt once READY is up, -8.7 and -6.9 mV at
-2.8 V, which the high-pass returns over seconds.
+The same runs on the repaired circuit, core extracted, in the CI run of
+commit 7dd9512 (``signoff run signoff/powerup.toml`` and the trim bench):
+margin 63.6 to 70.3 degrees, AMP within 0.42 mV of VREF 20 us after READY
+at the five corners, within 3.62 mV over the 16 mismatch samples and over
+the trim bench's 20, and within 0.78 mV after the 1 ms ramps, with no
+carrier in any run. Every one of the trim bench's 20 samples was trimmed,
+0.76 mV from target at worst (sample 13).
+
+Not repaired: on the 1 ms ramp at fast_hot and tt, READY rises at 1.72 and
+1.89 V, and VREF climbs with the rest of the ramp while AMP stays where the
+hold left it, so AMP minus VREF moves by about 8 mV per volt: -8.7 and
+-6.9 mV at 2.8 V, which the high-pass returns over seconds. The gate's
+level spreads over 0.28 V between the corners (1.72 to 2.0 V in these
+runs), so a gate moved up towards 2.8 V would leave READY low on a 2.0 V
+cell at slow_cold; no such run was made.

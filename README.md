@@ -32,8 +32,9 @@ OpenROAD flow.
 ## Results
 
 Every figure below comes from `signoff run signoff/dogwatch.toml` in the CI
-run of commit e85d08f (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-26), which ended SIGNOFF OPEN with every miss in `signoff/pending`.
+run of commit 7dd9512 (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-26), which ended SIGNOFF PASS; the stretch rows that it missed are
+listed in `signoff/pending`.
 "extracted" means dw_detector, dw_feedback and dw_ota simulated from their
 extracted layout (capacitance only) with dw_reference, dw_threshold and
 dw_comparator from their schematics, as signoff's notes say; the startup
@@ -48,16 +49,16 @@ CI runs of commits abdb7c1 (schematic), cc75b78 and 0b225c4 (extracted).
 | -45 dBm burst of bits 1 then 0 after trim, bit errors | 0 | extracted | 0 | 0 | 0 |
 | Wake code wakes and its eight one-bit flips do not at -45 dBm, trials in error | 0 | model | 0 | 0 | 0 |
 | Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF | 0 | extracted | 0 | 0 | 0 |
-| Settling to 1% of a 0.2 V output step into the comparator (us) | 5 max | extracted | 2.91 | 4.24 | 1.81 |
-| Phase margin of the baseband stage (deg) | 60 min | extracted | 89.0 | 90.7 | 85.7 |
-| Reference current within 5% of final after a 10 us ramp (us) | 50 max | schematic | 21.0 | 32.6 | 17.6 |
-| Rising trip point against target after trim, worst of 20 mismatch samples (mV) | 1.5 max | extracted | 0.87 (sample 12) |  |  |
-| Trip point sigma before trim (mV, printed) |  | extracted | 3.31 |  |  |
-| Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.66 |  |  |
-| Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB) | 1 max | model | 0.28 | 0.23 | 0.34 |
-| Sensitivity, lowest RF level that wakes (dBm, stretch) | -50 | model | -51 | -51 | -49 |
-| Supply rejection at 100 kHz (dB, stretch) | 40 min | extracted | 33.9 | 32.8 | 37.0 |
-| Noise at AMP, a .noise estimate (mV rms, stretch) | 1 max | extracted | 0.92 | 0.84 | 1.05 |
+| Settling to 1% of a 0.2 V output step into the comparator (us) | 5 max | extracted | 2.81 | 4.09 | 1.73 |
+| Phase margin of the baseband stage (deg) | 60 min | extracted | 86.4 | 88.4 | 82.8 |
+| Reference current within 5% of final after a 10 us ramp (us) | 50 max | schematic | 20.6 | 31.9 | 17.3 |
+| Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV) | 1.5 max | extracted | 0.76 (sample 13) |  |  |
+| Trip point sigma before trim (mV, printed) |  | extracted | 3.58 |  |  |
+| Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.70 |  |  |
+| Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB) | 1 max | model | 0.25 | 0.18 | 0.32 |
+| Sensitivity, lowest RF level that wakes (dBm, stretch) | -50 | model | -51 | -51 | -50 |
+| Supply rejection at 100 kHz (dB, stretch) | 40 min | extracted | 34.0 | 33.4 | 37.1 |
+| Noise at AMP, a .noise estimate (mV rms, stretch) | 1 max | extracted | 0.91 | 0.83 | 1.04 |
 | Self-checking correlator bench around the model, failed checks | 0 | logic | 0 |  |  |
 | Outputs unknown after reset in Icarus | 0 | logic | 0 |  |  |
 | Worst setup slack of the routed correlator, slow and fast with 5% derate (ns) | 0 min | flow | 998.75 |  |  |
@@ -68,32 +69,29 @@ The project holds the design to further rows of its own.
 
 | Row | Limit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| VTH minus the peak of AMP under the 50 mV ripple (mV) | 2 min | extracted | 5.84 | 5.90 | 5.84 |
+| VTH minus the peak of AMP under the 50 mV ripple (mV) | 2 min | extracted | 5.81 | 6.07 | 5.88 |
 | Comparator toggles with the ripple doubled to 100 mV | 0 | extracted | 0 | 0 | 0 |
-| AMP 20 us after READY rises against READY held low, whole chain (mV) | 0.15 | extracted | 0.017 | 0.006 | 0.024 |
-| The same with 1 aF more from READY to INN or to INP, the worse (mV) | 0.15 | extracted | 0.086 | 0.052 | 0.101 |
-| Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV) | 1.5 | extracted | 0.79 (sample 12) |  |  |
-| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV) | 2 | extracted | 0.054 | 0.005 | 0.640 |
-| RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us) | 3.0 | extracted | 1.24 | 1.78 | 0.73 |
-| RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us) | 3.0 | extracted | 2.55 | 3.23 | 1.76 |
+| AMP 20 us after READY rises against READY held low, whole chain (mV) | 0.15 | extracted | 0.014 | 0.004 | 0.008 |
+| The same with 1 aF more from READY to INN or to INP, the worse (mV) | 0.15 | extracted | 0.087 | 0.050 | 0.085 |
+| Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV) | 1.5 | extracted | 0.93 (sample 17) |  |  |
+| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV) | 2 | extracted | 0.053 | 0.002 | 0.681 |
+| RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us) | 3.0 | extracted | 1.21 | 1.75 | 0.71 |
+| RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us) | 3.0 | extracted | 2.31 | 2.92 | 1.60 |
 | Input resistance at 403 MHz (kohm) | 50 min | extracted | 173 | 193 | 150 |
 | Share of RFIN at the signal gate | 0.9 min | extracted | 0.934 | 0.942 | 0.923 |
 | Largest threshold step between adjacent codes (mV) | 2 | schematic | 1.61 | 1.65 | 1.60 |
-| Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV) | 2 | schematic | 1.81 |  |  |
+| Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV) | 2 | schematic | 1.84 |  |  |
 | False wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Cell up first and VDDL later, false wakes and carrier seen | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | AMP minus VREF at rest, junctions on INP and INN included (mV) | 10 | extracted | 0.25 | 0.19 | 0.39 |
+| AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV) | 10 | extracted | 3.62 (sample 4) |  |  |
+| Carrier seen in the same power-ups at TRIM 00000 | 0 | extracted | 0 |  |  |
 
-The strong release misses its 3.0 us at slow_cold and is listed in
-`signoff/pending` with its three recorded attempts (failure notes on the
-stage's input limit and on the comparator's release after a strong bit):
-RX_N falls 1.80 us after the step begins and rises 5.03 us after it ends,
-of which AMP takes 3.88 us to fall back below VTH and the comparator
-1.15 us. The two stretch rows of supply rejection and the noise at
-fast_hot, and the model's sensitivity at fast_hot (-49 dBm against -50),
-are missed and listed there too. The current is 2.19 uA from the cell and
-0.48 uA from VDDL; the current bench runs at a gmin of 1e-10 S, whose
+Every row above is met but the two stretch rows of supply rejection and of
+the noise at fast_hot, which `signoff/pending` lists with the parts not
+built yet. The current is 2.20 uA from the cell and 0.50 uA from VDDL;
+the current bench runs at a gmin of 1e-10 S, whose
 current adds to the figure, so it is an upper bound. AMP minus VREF at rest
 is the settle bench's rest 36 to 40 us after READY, with the junctions on
 INP and INN in the netlist. A DC operating point of the stage did not
@@ -107,10 +105,10 @@ bench prints the chain's levels at the peak of the burst (same run).
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | detector output resistance (kohm, release bench) | 268 | 376 | 171 |
-| DETP minus DETN for -45 dBm (mV, release bench's detector run) | 2.97 | 3.39 | 2.37 |
+| DETP minus DETN for -45 dBm (mV, release bench's detector run) | 2.99 | 3.41 | 2.39 |
 | RFIN (mV peak, burst) | 22.4 | 22.6 | 22.2 |
 | DETP minus DETN (mV, burst) | 2.81 | 3.11 | 2.39 |
-| AMP above rest (mV, burst) | 23.4 | 26.9 | 18.4 |
+| AMP above rest (mV, burst) | 23.4 | 26.8 | 18.4 |
 | trim code (burst, release) | 15 | 15 | 15 |
 
 The burst bench integrates with gear at reltol 1e-3, which damps the
@@ -124,7 +122,7 @@ extracted layout.
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | dw_detector | share of RFIN at the signal gate, 403 MHz | 0.9 min | 0.934 | 0.941 | 0.926 |
-| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 1.61 | 1.48 | 1.78 |
+| dw_feedback | closed-loop gain Cin over Cf against 10 (%) | 2 | 1.64 | 1.51 | 1.83 |
 | dw_feedback | READY to INN in the extracted layout (aF) | 0.5 | 0.000 | | |
 | dw_feedback | READY to INP in the extracted layout (aF) | 0.5 | 0.000 | | |
 | dw_ota | open-loop gain at 1 Hz (dB) | 66 min | 103.0 | 103.7 | 101.4 |
@@ -132,9 +130,39 @@ extracted layout.
 | each | pairs of shapes closer than the wide-metal space allows | 0 | 0 | | |
 | each | violations of the kit's antenna deck | 0 | 0 | | |
 
-The whole CI took 1656 s of wall-clock on 8 cores, the sign-off of the
-four configurations 1648 s of it, against the specification's 30
-minutes.
+`signoff run signoff/powerup.toml` powers the whole chain up from 0 V, core
+extracted, with VDDL up, TRIM 00000 and no RF, on a 10 us and on a 1 ms
+cell ramp, at the three corners and at the two crossings that the
+specification names for the block benches (slow_cold_rc_fast: ss, 0 C,
+2.0 V, passives bcs; fast_hot_low_supply: ff, 70 C, 2.0 V, passives bcs).
+It ended SIGNOFF PASS in the same CI run. At tt the mismatch samples are
+the trim bench's 20 power-ups (rows above).
+
+| Row | Limit | tt | slow_cold | fast_hot | slow_cold_rc_fast | fast_hot_low_supply |
+|---|---|---|---|---|---|---|
+| Phase margin of the stage while READY holds it (deg) | 60 min | 67.1 | 63.6 | 70.3 | 67.7 | 69.9 |
+| AMP minus VREF 20 us after READY, 10 us ramp (mV) | 10 | 0.27 | 0.19 | 0.42 | 0.24 | 0.39 |
+| The same, worst of 8 mismatch samples (mV) | 10 | | 3.62 (sample 4) | 3.59 (sample 4) | | |
+| AMP minus VREF 20 us after READY, 1 ms ramp (mV) | 10 | 0.63 | 0.19 | 0.78 | | |
+| Carrier seen at TRIM 00000, every run above | 0 | 0 | 0 | 0 | 0 | 0 |
+| READY after the start of the 10 us ramp (us, printed) | | 114 | 198 | 62 | 106 | 65 |
+| VBAT when READY rises on the 1 ms ramp (V, printed) | | 1.89 | 2.00 | 1.72 | | |
+| AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed) | | -6.9 | -0.2 | -8.7 | | |
+
+On the 1 ms ramp at tt and fast_hot READY rises before the cell has
+reached its supply, VREF still climbs with the cell, and the stage's
+high-pass brings AMP back to VREF over seconds; until then a part at
+fast_hot needs up to 8.7 mV more at AMP to trip (failure note on the hold
+mode's stability).
+
+The whole CI took 3200 s of wall-clock on 8 cores, against the
+specification's aim of 30 minutes, which it misses (pending row
+`ci-time`): the dogwatch sign-off took 2126 s for its rows and 1068 s for
+its planted faults, with the other four configurations beside it on two
+cores. Summed over the durations of its runs, read from the file times in
+signoff's run folders, the largest shares were the trim bench's 20
+power-ups and trims (3969 s), the three burst runs (3229 s), the model
+bench (2184 s) and the hold shift's power-ups (1926 s), of 16462 s in all.
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
@@ -153,11 +181,13 @@ then 0 correctly, with AMP at the rail, 1.90 V above rest, and RX_N
 released 5.4 us after the carrier (failure note on the model's release
 after a strong bit).
 
-`make crossings JOBS=4` ran the startup, input, settle, loop, threshold,
-ripple and burst benches at the four corner crossings on commit 3356699, and
-every row was met (`doc/crossings.rst`, schematic, 29 minutes with four
-jobs while three other cores were busy). They have not been run again with
-the core extracted.
+`bench/crossings.tcl` ran the startup, input, settle, loop, threshold,
+ripple, burst and powerup benches at the four corner crossings on commit
+7dd9512 with the core extracted, and every row was met
+(`doc/crossings.rst`). The four crossings ran at once with two jobs each
+(`tclsh bench/crossings.tcl -jobs 2 CROSSING`, then `-table` for the page),
+11 to 16 minutes each. In the power-up AMP stood within 0.39 mV of VREF
+1 us before READY at every crossing, with no carrier seen.
 
 ## Getting started
 
@@ -186,7 +216,8 @@ lists every part of the specification that is not built yet.
 | `signoff run signoff/dw_ota.toml` | DRC, LVS, extraction and the rows of one drawn block (also dw_detector, dw_feedback) |
 | `make sim BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
-| `make crossings JOBS=4` | the shortest benches at the four corner crossings, outside CI (29 min with 4 jobs); writes `doc/crossings.rst` |
+| `make crossings JOBS=4` | the shortest benches and the power-up at the four corner crossings, outside CI, one crossing after another (11 to 16 minutes a crossing at two jobs); writes `doc/crossings.rst` |
+| `signoff run signoff/powerup.toml` | the whole chain's power-up on 10 us and 1 ms cell ramps, with the hold mode's margin, at five corners and 16 mismatch samples (about 15 minutes on two cores) |
 | `make sim BENCH=model CORNER=slow_cold` | the model bench at one corner: block runs, the model's parameters, then wake codes, sensitivity and agreement (about 5 minutes of one core) |
 | `make sim BENCH=logic` | the correlator's bench around the model and its reset test in Icarus (seconds) |
 | `make sim BENCH=flow` | the correlator through OpenROAD-flow-scripts on ihp-sg13g2 with `flow/run.tcl` (about 1.5 minutes) |
@@ -214,7 +245,7 @@ lists every part of the specification that is not built yet.
 
 | Cell | File | Current at tt | Layout | Area (um^2) |
 |---|---|---|---|---|
-| dw_reference | `cells/dw_reference.spice` | 0.34 uA | not drawn | |
+| dw_reference | `cells/dw_reference.spice` | 0.36 uA | not drawn | |
 | dw_detector | `cells/dw_detector.spice` | 0.30 uA | `layout/dw_detector.tcl` | 2250 |
 | dw_feedback | `cells/dw_feedback.spice` | none | `layout/dw_feedback.tcl` | 5947 |
 | dw_ota | `cells/dw_ota.spice` | 1.10 uA, and I_u (about 0.05 uA) in its output source's diode | `layout/dw_ota.tcl` | 2591 |
@@ -232,15 +263,16 @@ correlator's from its gate netlist on the kit's transistors with the clock
 running. Those hand runs predate the output diode that dw_ota gained for
 the ripple repair, whose I_u is taken from the sizing and was not run on
 its own, and the comparator's adds the 10 nA of its clamp, from two scratch
-runs of the current bench with and without it; the current bench gives
-2.66 uA at tt for the whole chain with the core extracted (CI run of commit
-e85d08f). The areas are signoff's figures of the drawn cells. The
-production trim is `trim/trim.tcl`, and its trials in simulation are
-`trim/sim.tcl`. The datasheet is `doc/datasheet.rst`, with its plots in
-`doc/plots/` made by `make plots` from the CI run of commit 0b225c4 (first
-version). The
-design review and its coverage are in `doc/design_review.rst`, and each
-design failure met so far has a note in `doc/failures/`.
+runs of the current bench with and without it. dw_reference's figure is
+a hand run of its schematic after the timer's own bias of commit 7dd9512
+(0.343 uA before it). The current bench gives 2.70 uA at tt for the whole
+chain with the core extracted (CI run of commit 7dd9512). The areas are
+signoff's figures of the drawn cells. The production trim is
+`trim/trim.tcl`, and its trials in simulation are `trim/sim.tcl`. The
+datasheet is `doc/datasheet.rst`, with its plots in `doc/plots/` made by
+`make plots` from the CI run of commit 7dd9512. The design review and its
+coverage are in `doc/design_review.rst`, and each design failure met so
+far has a note in `doc/failures/`.
 
 The drawn blocks, from their GDS (`make pictures`):
 
@@ -263,7 +295,7 @@ is signed off. The GDS goes to `build/layout/` and is never committed.
 | Block | Matching |
 |---|---|
 | dw_detector | arm transistors as four 4/1 um fingers A B B A between two dummies; current sinks A B B A between dummies; the two 14 um coupling capacitors mirrored side by side between dummy plates, both gates on the upper plates; the two 96 um gate resistors as nine mirrored strips each between dummy strips; BN, VSS, DETP, DETN, VSS and VBAT bars between the rows, DETP and DETN both 31.6 um long; substrate ties as six strips beside the transistor rows and the resistors |
-| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8 core with two dummies, inside a ring of 26 dummies, every dummy on VREF; the P half the mirror image of the N half, the Cin units of both sides on one centroid and XCFN and XCFP beside it, point-symmetric about it, with VREF strips round both; INN, DETN, AMP, VSS, VREF, DETP and INP side by side on the edge that faces dw_ota; READY outside the ring, each hold switch's gate contacted at its source end behind a Metal1 shield on its well's net; the input limit XML with its own substrate tie and the three AMP load units in the pin channel |
+| dw_feedback | 22 unit capacitors of 5 um (ten Cin and one Cf a side) in a 3 x 8 core with two dummies, inside a ring of 26 dummies, every dummy on VREF; the P half the mirror image of the N half, the Cin units of both sides on one centroid and XCFN and XCFP beside it, point-symmetric about it, with VREF strips round both; INN, DETN, AMP, VSS, VREF, DETP and INP side by side on the edge that faces dw_ota; READY outside the ring, each hold switch's gate contacted at its source end behind a Metal1 shield on its well's net; the input limit XML with its own substrate tie and the three AMP load units in the pin channel; the hold resistance XSR0 and XSR1 as two vertical 50 um channels between READY and the ring, in one n-well with XSN and with a second well tie, and XSN's three HN units in a column beside them |
 | dw_ota | input pair as ten 3.33 um fingers D A A B B B B A A D in one n-well on TAIL; load mirror as six rows D A B B A D; XMPB and the five 0.4 um fingers of XM7 as ten rows D A A A B D A D A D, whose centroids coincide; the tail as 17 fingers of 2 um in rows of 9 and 8; the 112.6 um zero resistor as eight strips in series |
 
 Each script states its matching patterns once, draws from them, and stops
@@ -317,11 +349,12 @@ about 10 kHz Cf carries that loop as in use, so the hold mode has the
 stage's own margin instead of a unity-gain loop's, and it follows the
 supply ramp and the bias settling without ringing. READY's timer in
 dw_reference runs only once the cell stands above VREF by a gate-source
-voltage and a saturation voltage, the input pair's headroom (READY rises
-at VBAT 1.72 to 2.0 V on a 1 ms ramp), and READY rises about 100 us later
-at tt, when the reference and the detector have settled. The timer's
-first stage has a bias of its own, so that its decision does not move
-VREF while the hold follows it.
+voltage and a saturation voltage, the input pair's headroom, and READY
+rises when the timer has run, once the reference and the detector have
+settled: 114 us after the start of a 10 us ramp at tt (62 to 198 us over
+the five corners of the power-up configuration), and at VBAT 1.72 to
+2.0 V on a 1 ms ramp. The timer's first stage has a bias of its own, so
+that its decision does not move VREF while the hold follows it.
 
 READY rises in about 2 ns from a buffer whose last stage runs from VBAT
 through 2 Mohm into 2 pF, so that the hold switches open fast, leaving AMP
@@ -348,7 +381,8 @@ few millivolts of zero bias at rest. Neither the PSP model nor Magic's
 extraction gives these junctions their leakage, so every bench that holds
 dw_feedback adds the kit's p+ to n-well diode (dpantenna) at the drawn area
 and perimeter of each diffusion (`cells/dw_junctions.spice`) and runs at a
-gmin of 1e-15 S with a charge tolerance of 0.1 fC (`bench/gmin.inc`). A
+gmin of 1e-15 S with a charge tolerance of 0.01 fC (`bench/gmin.inc`; the
+burst bench, at reltol 1e-3, takes 10 fC). A
 bench without the diodes or the gmin stops with a message naming what is
 missing.
 
@@ -439,7 +473,7 @@ frame. The current bench simulates the idle correlator on transistors.
 
 Each fault is a patch that `signoff run` applies to a copy of the project
 and runs the named row there at every corner. Results from the CI run of
-commit e85d08f.
+commit 7dd9512.
 
 | Patch | Slip | Caught by |
 |---|---|---|
