@@ -84,30 +84,6 @@ proc trim::sim_trial {code} {
     return [tripped $rx 1.2 $settle]
 }
 
-# rising trip point above rest at a code, from a ramp at AMP from low_mv to
-# high_mv over ramp seconds. The rest is read after the settle time; a ramp
-# that starts below rest steps there first and settles again, so that a
-# trip point below rest is found too. The comparator's delay at small
-# overdrive makes a fast ramp read high: at one sample (tt seed 5, code 17)
-# 25 mV over 100, 200 and 400 us read 8.32, 8.13 and 8.01 mV
-proc trim::sim_trip_mv {code low_mv high_mv ramp} {
-    variable settle
-    variable gain
-    set low [expr {$low_mv / 1000.0 / $gain}]
-    set high [expr {$high_mv / 1000.0 / $gain}]
-    set start $settle
-    set drive {}
-    if {$low_mv != 0} {
-        set start [expr {2 * $settle}]
-        lappend drive $settle 0 [expr {$settle + 100e-9}] $low
-    }
-    lappend drive $start $low [expr {$start + $ramp}] $high
-    set name ramp_${code}_${high_mv}mv
-    run_stage $name $code $drive [expr {$start + $ramp}]
-    lassign [read_pair [file join [bench::env SIGNOFF_DIR] $name.data]] amp rx
-    return [trip_point_mv $amp $rx 1.2 $settle $start]
-}
-
 # Trim of a powered-up part, as on the tester: the whole chain at 27 C and
 # 2.8 V after the cell has ramped from 0 V, the RF port terminated through
 # the L-match and RX_N into 10 fF. Every later run starts from the state
@@ -306,7 +282,13 @@ proc trim::chain_trial {code} {
     return [tripped $rx 1.2 $settle]
 }
 
-# rising trip point above rest of the powered-up part, as trim::sim_trip_mv
+# rising trip point above rest of the powered-up part at a code, from a ramp
+# at AMP from low_mv to high_mv over ramp seconds, driven at DETP through the
+# detector's resistance. The rest is read after the settle time; a ramp that
+# starts below rest steps there first and settles again, so that a trip
+# point below rest is found too. The comparator's delay at small overdrive
+# makes a fast ramp read high: at one sample (tt seed 5, code 17) 25 mV over
+# 100, 200 and 400 us read 8.32, 8.13 and 8.01 mV on the stage alone
 proc trim::chain_trip_mv {code low_mv high_mv ramp} {
     variable settle
     variable gain
