@@ -283,7 +283,7 @@ figures are in the same tables of the CI runs of commits abdb7c1
      - 86.4
      - 88.4
      - 82.8
-   * - Reference current within 5% of final after a 10 us ramp (us)
+   * - Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us)
      - 50 max
      - schematic
      - 20.6
@@ -319,7 +319,7 @@ figures are in the same tables of the CI runs of commits abdb7c1
      - -51
      - -51
      - -50
-   * - Supply rejection at 100 kHz (dB, stretch)
+   * - Supply rejection at 100 kHz, VBAT to AMP minus VTH (dB, stretch)
      - 40 min
      - extracted
      - 34.0
@@ -469,7 +469,7 @@ The project holds the design to further rows of its own.
      - 0 / 0
      - 0 / 0
      - 0 / 0
-   * - AMP minus VREF at rest, junctions on INP and INN included (mV)
+   * - AMP minus VREF 36 to 40 us after READY, junctions on INP and INN included (mV)
      - 10
      - extracted
      - 0.25

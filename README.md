@@ -51,13 +51,13 @@ CI runs of commits abdb7c1 (schematic), cc75b78 and 0b225c4 (extracted).
 | Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF | 0 | extracted | 0 | 0 | 0 |
 | Settling to 1% of a 0.2 V output step into the comparator (us) | 5 max | extracted | 2.81 | 4.09 | 1.73 |
 | Phase margin of the baseband stage (deg) | 60 min | extracted | 86.4 | 88.4 | 82.8 |
-| Reference current within 5% of final after a 10 us ramp (us) | 50 max | schematic | 20.6 | 31.9 | 17.3 |
+| Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us) | 50 max | schematic | 20.6 | 31.9 | 17.3 |
 | Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV) | 1.5 max | extracted | 0.76 (sample 13) |  |  |
 | Trip point sigma before trim (mV, printed) |  | extracted | 3.58 |  |  |
 | Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.70 |  |  |
 | Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB) | 1 max | model | 0.25 | 0.18 | 0.32 |
 | Sensitivity, lowest RF level that wakes (dBm, stretch) | -50 | model | -51 | -51 | -50 |
-| Supply rejection at 100 kHz (dB, stretch) | 40 min | extracted | 34.0 | 33.4 | 37.1 |
+| Supply rejection at 100 kHz, VBAT to AMP minus VTH (dB, stretch) | 40 min | extracted | 34.0 | 33.4 | 37.1 |
 | Noise at AMP, a .noise estimate (mV rms, stretch) | 1 max | extracted | 0.91 | 0.83 | 1.04 |
 | Self-checking correlator bench around the model, failed checks | 0 | logic | 0 |  |  |
 | Outputs unknown after reset in Icarus | 0 | logic | 0 |  |  |
@@ -84,7 +84,7 @@ The project holds the design to further rows of its own.
 | False wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Cell up first and VDDL later, false wakes and carrier seen | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
-| AMP minus VREF at rest, junctions on INP and INN included (mV) | 10 | extracted | 0.25 | 0.19 | 0.39 |
+| AMP minus VREF 36 to 40 us after READY, junctions on INP and INN included (mV) | 10 | extracted | 0.25 | 0.19 | 0.39 |
 | AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV) | 10 | extracted | 3.62 (sample 4) |  |  |
 | Carrier seen in the same power-ups at TRIM 00000 | 0 | extracted | 0 |  |  |
 
@@ -92,9 +92,9 @@ Every row above is met but the two stretch rows of supply rejection and of
 the noise at fast_hot, which `signoff/pending` lists with the parts not
 built yet. The current is 2.20 uA from the cell and 0.50 uA from VDDL;
 the current bench runs at a gmin of 1e-10 S, whose
-current adds to the figure, so it is an upper bound. AMP minus VREF at rest
-is the settle bench's rest 36 to 40 us after READY, with the junctions on
-INP and INN in the netlist. A DC operating point of the stage did not
+current adds to the figure, so it is an upper bound. AMP minus VREF 36 to
+40 us after READY is the settle bench's rest, with the junctions on INP and
+INN in the netlist. A DC operating point of the stage did not
 converge at any corner (failure note on the rest level with the junctions),
 so the junctions' effect over seconds is not simulated; each of them sits
 within a few millivolts of zero bias at rest by construction.
