@@ -11,6 +11,16 @@ namespace eval trim {
     variable window 20e-6
 }
 
+# the head of every trim deck: the corner at 27 C and 2.8 V, the netlist and
+# the trim code
+proc trim::deck_head {name code} {
+    set text "* $name\n"
+    append text [bench::header temp 27 vdd 2.8 vlogic 1.2]
+    append text ".include [bench::env SIGNOFF_NETLIST]\n"
+    append text [bench::trim_params $code]
+    return $text
+}
+
 # the deck for one run of the stage at 27 C and 2.8 V; drive is the wave at
 # DETP as time and volts above vdet pairs, held after its last point
 proc trim::stage_deck {name code drive stop {step_max ""} {extra ""} {probes "v(amp) v(rx_n)"}} {
@@ -18,10 +28,7 @@ proc trim::stage_deck {name code drive stop {step_max ""} {extra ""} {probes "v(
     variable vdet
     set folder [bench::env SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
-    set text "* $name\n"
-    append text [bench::header temp 27 vdd 2.8 vlogic 1.2]
-    append text ".include [bench::env SIGNOFF_NETLIST]\n"
-    append text [bench::trim_params $code]
+    set text [deck_head $name $code]
     append text ".param vdet=$vdet rdet=$rdet\n"
     set points "0 $vdet"
     foreach {time dv} $drive {
@@ -108,10 +115,7 @@ proc trim::chain_deck {name code hold control {drive {}}} {
     variable state
     set folder [bench::env SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
-    set text "* $name\n"
-    append text [bench::header temp 27 vdd 2.8 vlogic 1.2]
-    append text ".include [bench::env SIGNOFF_NETLIST]\n"
-    append text [bench::trim_params $code]
+    set text [deck_head $name $code]
     append text ".include [file join $bench::root cells dw_analog.spice]\n"
     append text ".include [file join $bench::root bench lmatch.inc]\n"
     append text ".include [file join $bench::root bench terminated.inc]\n"
