@@ -33,13 +33,17 @@ XCR VREF VSS cap_cmim w=40u l=40u $ 2.4 pf
 * ci holds rn at vbat and co holds ready at 0 while the supply ramps. the two leakers give rt
 * and rn a defined level, and ready stays low, if the core never starts. a 4u/0.45u leaker on rt
 * leaked as much as mr supplies at fast_hot, and rt had a second rest at 0.2 to 0.5 v with ready low.
+* rt's leaker takes its gate from the start-up leg's su, which is high while the core does not
+* run and rises with every cell ramp until bn is up, so each power-up empties rt, whatever a loss
+* of the cell left on it, and the timer runs its whole length from the core's start: a loss
+* leaves rt at 0.3 to 0.6 v behind xmv's drain junction, near xmrn's threshold.
 XMR RX BP VBAT VBAT sg13_hv_pmos w=0.5u l=18u $ about i_u/18: ready comes once the threshold string and vref have settled
 * xmv passes that current only once vbat is a gate-source voltage of its own
 * and mr's saturation above vref, the amplifier's input headroom, so a slow
 * cell ramp holds the timer until the cell is near its range
 XMV RT VREF RX VBAT sg13_hv_pmos w=0.3u l=40u $ long, so that it needs about 0.1 v more than the input pair
 XCT RT VSS cap_cmim w=19u l=19u
-XMRL RT VSS VSS VSS sg13_hv_nmos w=1u l=2u $ off, leaks more than mr with bp at vbat, far less than mr's i_u/18
+XMRL RT SU VSS VSS sg13_hv_nmos w=1u l=2u $ on while su is high; off once the core runs, then leaks more than mr with bp at vbat, far less than mr's i_u/18
 * the starved stage has a bias of its own: with its gate on bp, rs's swing as
 * rn fell reached bp through xmrs's gate overlap and moved vref by 80 uv/us
 * in the microseconds before ready, which the stage's hold could not follow

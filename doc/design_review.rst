@@ -475,3 +475,9 @@ listed in ``signoff/pending``.
      - stuck or deaf
      - 25 Mohm hold resistance; READY waits for the cell.
      - ``signoff/powerup.toml``, trim bench, CI run of 7dd9512
+   * - P2
+     - RT kept its charge through a short loss of the cell, so READY
+       opened an unsettled hold: AMP 27 to 108 mV off.
+     - stuck or deaf
+     - RT's leaker gated by SU, emptying RT on every power-up.
+     - ``powerup_loss`` rows of ``signoff/powerup.toml``
