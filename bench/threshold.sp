@@ -30,7 +30,12 @@ xgate 0 vth 0 0 sg13_hv_nmos w=4u l=1u
 .control
 save v(vth) v(vref)
 let stop = 32 * slot
-tran 0.1u $&stop
+* 50 ns maximum step: with the step left free the run at ff 70 C with
+* passives wcs stopped on "timestep too small" at node bn at a code edge,
+* on one netlist and not on another that differed by one gate connection,
+* and with a shorter stop time the other way round (failure note on the
+* threshold bench's time step)
+tran 0.1u $&stop 0 50n
 wrdata threshold.data v(vth) v(vref)
 let trip = vector(32)
 let drift = vector(32)
