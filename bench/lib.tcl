@@ -140,27 +140,38 @@ proc bench::run_deck {deck} {
 # fell back is run again from each other Newton start that it names in a
 # "*@start .nodeset ..." comment (bench::held_latches writes them): a
 # nodeset is only a first guess, so what converges is the circuit's own
-# operating point. The log of each run that fell back is kept as
-# DECK.fallbackN.log, and the deck is left with the start that converged.
+# operating point. A run that fell back is void whatever followed, so one
+# that also stopped (on its time step, say) is run again from the next start
+# too; a run that stopped without falling back fails at once. The log of
+# each run that fell back is kept as DECK.fallbackN.log, and the deck is left
+# with the start that converged.
 proc bench::ngspice {deck} {
-    set text [run_deck $deck]
     set original [slurp $deck]
     set starts [regexp -all -inline -line {^\*@start .*$} $original]
+    set log [file rootname $deck].log
     set tried 0
-    while {[regexp {Transient op started} $text] && $tried < [llength $starts]} {
-        incr tried
-        file rename -force [file rootname $deck].log [file rootname $deck].fallback$tried.log
-        spit $deck [with_start $original $tried]
-        set text [run_deck $deck]
-    }
-    if {[regexp {Transient op started} $text]} {
-        set log [file rootname $deck].log
-        if {$tried} {
-            error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried (see $log)"
+    while 1 {
+        file delete $log
+        set failed [catch {run_deck $deck} text options]
+        set fell_back [expr {[file exists $log] && [regexp {Transient op started} [slurp $log]]}]
+        if {!$fell_back} {
+            if {$failed} {
+                return -options $options $text
+            }
+            return $text
         }
-        error "bench: the operating point of $deck fell back to a transient one (see $log)"
+        if {$tried >= [llength $starts]} {
+            break
+        }
+        incr tried
+        file rename -force $log [file rootname $deck].fallback$tried.log
+        spit $deck [with_start $original $tried]
     }
-    return $text
+    set stopped [expr {$failed ? ", and the last run stopped: $text" : ""}]
+    if {$tried} {
+        error "bench: the operating point of $deck fell back to a transient one from every start, $tried more tried$stopped (see $log)"
+    }
+    error "bench: the operating point of $deck fell back to a transient one$stopped (see $log)"
 }
 
 # a deck's text with its Nth "*@start" comment made a line of the deck, the

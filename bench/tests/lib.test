@@ -150,4 +150,70 @@ test start-2 {a start that the deck does not have fails} -body {
     bench::with_start "* deck\n*@start .nodeset v(a)=1\n.end" 2
 } -returnCodes error -result {bench: the deck has no start 2}
 
+# a stand-in for ngspice on PATH: the deck's operating point falls back to a
+# transient one unless the deck holds a .nodeset line, and a run that fell
+# back, or any run when the deck says "stop always", stops on its time step
+proc fake_ngspice {folder} {
+    set script [file join $folder ngspice]
+    set stream [open $script w]
+    puts $stream {#!/bin/sh
+deck="$2"
+echo "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+if grep -q '^\.nodeset' "$deck"; then
+    if grep -q 'stop always' "$deck"; then
+        echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-19: trouble with node \"bn\""
+        exit 1
+    fi
+    echo "No. of Data Rows : 3"
+    echo "x = 1"
+else
+    echo "Note: Transient op started"
+    echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-19: trouble with node \"bn\""
+    exit 1
+fi}
+    close $stream
+    file attributes $script -permissions 0755
+}
+
+proc with_fake_ngspice {folder body} {
+    fake_ngspice $folder
+    set path $::env(PATH)
+    set ::env(PATH) "$folder:$path"
+    set failed [catch {uplevel 1 $body} result options]
+    set ::env(PATH) $path
+    if {$failed} {
+        return -options $options $result
+    }
+    return $result
+}
+
+test fallback-1 {a run that fell back and then stopped on its time step is run again from the next start} -body {
+    set folder [makeDirectory fallback_1]
+    set deck [file join $folder t.sp]
+    bench::spit $deck "* deck\n*@start .nodeset v(a)=1\n.end\n"
+    with_fake_ngspice $folder {
+        set text [bench::ngspice $deck]
+    }
+    list [bench::value $text x] [file exists [file join $folder t.fallback1.log]] [regexp -line {^\.nodeset v\(a\)=1$} [bench::slurp $deck]]
+} -result {1 1 1}
+
+test fallback-2 {a run that stopped without falling back fails at once, with no other start tried} -body {
+    set folder [makeDirectory fallback_2]
+    set deck [file join $folder t.sp]
+    bench::spit $deck "* deck stop always\n.nodeset v(a)=1\n*@start .nodeset v(b)=1\n.end\n"
+    with_fake_ngspice $folder {
+        catch {bench::ngspice $deck} message
+    }
+    list [string match {bench: ngspice failed on *Timestep too small*} $message] [file exists [file join $folder t.fallback1.log]]
+} -result {1 0}
+
+test fallback-3 {falling back from every start fails, and says that the last run stopped} -body {
+    set folder [makeDirectory fallback_3]
+    set deck [file join $folder t.sp]
+    bench::spit $deck "* deck\n.end\n"
+    with_fake_ngspice $folder {
+        bench::ngspice $deck
+    }
+} -returnCodes error -match glob -result {bench: the operating point of *t.sp fell back to a transient one, and the last run stopped: bench: ngspice failed on *Timestep too small*}
+
 cleanupTests
