@@ -44,19 +44,19 @@ Rows
      - met: 0 edges (at most 0)
    * - ``settling``
      - met: 1.74084 us (at most 5)
-     - met: 4.0632 us (at most 5)
+     - met: 4.06318 us (at most 5)
      - met: 2.03835 us (at most 5)
-     - met: 3.48322 us (at most 5)
+     - met: 3.4832 us (at most 5)
    * - ``phase_margin``
      - met: 82.3886 deg (at least 60)
      - met: 88.98322 deg (at least 60)
      - met: 84.09209 deg (at least 60)
      - met: 87.29612 deg (at least 60)
    * - ``startup``
-     - met: 20.92768 us (at most 50)
-     - met: 18.36832 us (at most 50)
-     - met: 25.80533 us (at most 50)
-     - met: 18.45338 us (at most 50)
+     - met: 21.246 us (at most 50)
+     - met: 20.16937 us (at most 50)
+     - met: 26.3382 us (at most 50)
+     - met: 18.46643 us (at most 50)
    * - ``input_resistance``
      - met: 149.9303 kohm (at least 50)
      - met: 193.2653 kohm (at least 50)
@@ -83,15 +83,15 @@ Rows
      - met: 0 wakes (at most 0)
      - met: 0 wakes (at most 0)
    * - ``amp_offset``
-     - met: 0.3887019 mV (at most 10)
-     - met: 0.1878794 mV (at most 10)
-     - met: 0.2397113 mV (at most 10)
-     - met: 0.2916079 mV (at most 10)
+     - met: 0.3887022 mV (at most 10)
+     - met: 0.1879135 mV (at most 10)
+     - met: 0.2396909 mV (at most 10)
+     - met: 0.2919344 mV (at most 10)
    * - ``ripple_margin``
-     - met: 5.922648 mV (at least 2)
-     - met: 6.040739 mV (at least 2)
-     - met: 4.832882 mV (at least 2)
-     - met: 5.217875 mV (at least 2)
+     - met: 5.922775 mV (at least 2)
+     - met: 6.040724 mV (at least 2)
+     - met: 4.832922 mV (at least 2)
+     - met: 5.215146 mV (at least 2)
    * - ``ripple_double``
      - met: 0 edges (at most 0)
      - met: 0 edges (at most 0)
@@ -115,27 +115,27 @@ Runs
    * - fast_low_supply
      - ff, 70 C, 2.0 V, VDDL 1.32 V, passives bcs
      - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst powerup --corner fast_hot --at vdd=2.0 --samples 0 -j 2 --out build/crossings/fast_low_supply``
-     - 7dd9512
-     - 2026-12-26 22:05 UTC
-     - 10.9
+     - 6ef2b90
+     - 2026-12-27 05:41 UTC
+     - 20.8
    * - slow_high_supply
      - ss, 0 C, 2.8 V, VDDL 1.08 V, passives wcs
      - ``signoff sim signoff/dogwatch.toml startup input settle loop threshold ripple burst powerup --corner slow_cold --at vdd=2.8 --samples 0 -j 2 --out build/crossings/slow_high_supply``
-     - 7dd9512
-     - 2026-12-26 22:05 UTC
-     - 15.8
+     - 6ef2b90
+     - 2026-12-27 05:41 UTC
+     - 27.3
    * - slow_fast_passives
      - ss, 0 C, 2.0 V, VDDL 1.08 V, passives bcs
      - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst powerup --corner slow_cold_rc_fast --samples 0 -j 2 --out build/crossings/slow_fast_passives``
-     - 7dd9512
-     - 2026-12-26 22:05 UTC
-     - 15.2
+     - 6ef2b90
+     - 2026-12-27 05:41 UTC
+     - 27.8
    * - fast_slow_passives
      - ff, 70 C, 2.8 V, VDDL 1.32 V, passives wcs
      - ``signoff sim sweeps/crossings.toml startup input settle loop threshold ripple burst powerup --corner fast_hot_rc_slow --samples 0 -j 2 --out build/crossings/fast_slow_passives``
-     - 7dd9512
-     - 2026-12-26 22:05 UTC
-     - 11.2
+     - 6ef2b90
+     - 2026-12-27 05:41 UTC
+     - 21.4
 
 Figures
 -------
@@ -166,15 +166,15 @@ startup
      - 61.474
      - 49.671
    * - ``settle_time``
-     - 2.0928e-05
-     - 1.8368e-05
-     - 2.5805e-05
-     - 1.8453e-05
+     - 2.1246e-05
+     - 2.0169e-05
+     - 2.6338e-05
+     - 1.8466e-05
    * - ``settle_us``
-     - 20.928
-     - 18.368
-     - 25.805
-     - 18.453
+     - 21.246
+     - 20.169
+     - 26.338
+     - 18.466
    * - ``vbat_end``
      - 2
      - 2.8
@@ -182,23 +182,23 @@ startup
      - 2.8
    * - ``ready_end``
      - 2
-     - 2.4213e-12
-     - 1.9555
-     - -7.377e-10
+     - 3.5989e-12
+     - -1.6147e-06
+     - 1.033e-08
    * - ``ready_time``
-     - 6.2038e-05
+     - 6.3209e-05
      - not printed
-     - 9.9417e-05
+     - not printed
      - not printed
    * - ``ready_us``
-     - 62.038
+     - 63.209
      - not printed
-     - 99.417
+     - not printed
      - not printed
    * - ``ready_ramp_v``
      - 0.031636
      - 0.044185
-     - 0.055799
+     - 0.0558
      - 0.026293
 
 input
@@ -251,19 +251,19 @@ settle
      - 0.102
    * - ``rest``
      - -0.0003887
-     - -0.00018788
-     - -0.00023971
-     - -0.00029161
+     - -0.00018791
+     - -0.00023969
+     - -0.00029193
    * - ``high``
      - 0.19425
      - 0.19649
      - 0.19567
      - 0.19608
    * - ``low``
-     - -0.00042874
-     - -0.00019938
-     - -0.00025184
-     - -0.00032739
+     - -0.00042873
+     - -0.00019948
+     - -0.00025185
+     - -0.00032772
    * - ``exit_up``
      - 4.1652e-05
      - 4.3992e-05
@@ -281,9 +281,9 @@ settle
      - 3.4832
    * - ``amp_offset_mv``
      - 0.3887
-     - 0.18788
-     - 0.23971
-     - 0.29161
+     - 0.18791
+     - 0.23969
+     - 0.29193
    * - ``amp_step_mv``
      - 194.64
      - 196.68
@@ -317,10 +317,10 @@ loop
      - 0.102
      - 0.102
    * - ``op_shift_mv``
-     - 0.38605
-     - 0.13619
+     - 0.38615
+     - 0.13599
      - 0.26952
-     - 0.18963
+     - 0.18951
    * - ``op_ready_v``
      - 2
      - 2.8
@@ -405,8 +405,8 @@ threshold
      - 0.81651
    * - ``window_drift_uv``
      - 0.1
-     - 0.2
-     - 0
+     - 0.3
+     - 1
      - 0.9
 
 ripple
@@ -426,35 +426,35 @@ ripple
      - 16
      - 15
    * - ``amp_pp_mv``
-     - 3.4275
-     - 2.9202
-     - 3.1955
-     - 2.9928
+     - 3.4276
+     - 2.9204
+     - 3.1956
+     - 2.9898
    * - ``vth_pp_mv``
-     - 3.8983
-     - 3.4008
-     - 3.6759
-     - 3.4544
+     - 3.8984
+     - 3.401
+     - 3.6758
+     - 3.454
    * - ``amp_spike_mv``
-     - 1.8001
+     - 1.8002
      - 1.5878
      - 1.7134
-     - 1.63
+     - 1.6306
    * - ``margin_mv``
-     - 5.9226
+     - 5.9228
      - 6.0407
      - 4.8329
-     - 5.2179
+     - 5.2151
    * - ``comparator_toggles``
      - 0
      - 0
      - 0
      - 0
    * - ``margin_double_mv``
-     - 5.1598
-     - 5.3609
-     - 4.2412
-     - 4.3909
+     - 5.16
+     - 5.3607
+     - 4.2413
+     - 4.3912
    * - ``toggles_double``
      - 0
      - 0
@@ -484,19 +484,19 @@ burst
      - 2
    * - ``rfin_mv``
      - 22.211
-     - 22.585
-     - 22.359
-     - 22.434
+     - 22.58
+     - 22.371
+     - 22.432
    * - ``det_mv``
-     - 2.3661
-     - 3.1379
-     - 2.9522
-     - 2.4843
+     - 2.3659
+     - 3.1373
+     - 2.952
+     - 2.4846
    * - ``amp_mv``
      - 18.169
-     - 27.045
-     - 24.061
-     - 20.53
+     - 27.046
+     - 24.065
+     - 20.528
    * - ``bit_errors``
      - 0
      - 0
@@ -535,12 +535,12 @@ powerup
      - 0
      - 0
    * - ``ready_at``
-     - 7.0323e-05
-     - 0.00019057
-     - 0.00011062
-     - 0.00012014
+     - 7.1266e-05
+     - 0.0001938
+     - 0.00011206
+     - 0.0001229
    * - ``amp_at_ready``
-     - 0.88652
+     - 0.88651
      - 0.93239
      - 0.98672
      - 0.81621
@@ -560,15 +560,15 @@ powerup
      - 1.08
      - 1.32
    * - ``ready_us``
-     - 65.323
-     - 185.57
-     - 105.62
-     - 115.14
+     - 66.266
+     - 188.8
+     - 107.06
+     - 117.9
    * - ``amp_step_mv``
-     - 0.3851
-     - 0.1922
-     - 0.2434
-     - 0.3017
+     - 0.3891
+     - 0.1924
+     - 0.2445
+     - 0.3026
    * - ``carrier_seen``
      - 0
      - 0

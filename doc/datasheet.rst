@@ -46,8 +46,9 @@ held at its rest: INP on VREF, and INN closed to AMP through a hold
 resistance of about 25 Mohm, above whose corner Cf carries the loop as in
 use, so that the held stage follows the supply ramp without ringing.
 READY's timer runs only once the cell stands an input pair's headroom above
-VREF, and READY rises when it has run, 114 us after the start of a 10 us
-cell ramp at tt (Power-up, below). An unpowered or unbiased cell side leaves RX_N reading no
+VREF, and READY rises when it has run, 116 us after the start of a 10 us
+cell ramp at tt (Power-up, below). Every power-up empties the timer first,
+also one that follows a short loss of the cell. An unpowered or unbiased cell side leaves RX_N reading no
 carrier.
 
 The correlator samples the synchronised RX_N at 800 kHz. It arms once it has
@@ -227,14 +228,18 @@ The sign-off corners are these.
 
 Each block's shortest bench and the whole chain's power-up also ran once at
 the four crossings of these ranges with the core extracted, on commit
-7dd9512, and every row was met there (Crossings, section Rows).
+6ef2b90, and every row was met there (Crossings, section Rows).
 
 Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/dogwatch.toml`` in the
-CI run of commit 7dd9512, which ended SIGNOFF PASS; the stretch rows that
-it missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
+CI run of commit 6ef2b90 but three: that run met every other row, while the
+model bench stopped at slow_cold (failure note on a run that fell back and
+then stopped), and its wake code trials, agreement and sensitivity at
+slow_cold come from ``signoff sim signoff/dogwatch.toml model --corner
+slow_cold`` on commit 94822de, which repaired the bench. The stretch rows
+that the run missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
 dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
 dw_comparator simulated from their schematics. The startup and threshold
 benches hold no drawn block, so their figures are schematic. A model
@@ -243,7 +248,7 @@ by the model bench from runs of the extracted core. The first version's
 figures are in the same tables of the CI runs of commits abdb7c1
 (schematic) and cc75b78 and 0b225c4 (extracted).
 
-.. list-table:: Rows of the specification (CI run of 7dd9512)
+.. list-table:: Rows of the specification (CI run of 6ef2b90)
    :header-rows: 1
    :widths: 30 8 12 14 14 14
 
@@ -286,9 +291,9 @@ figures are in the same tables of the CI runs of commits abdb7c1
    * - Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us)
      - 50 max
      - schematic
-     - 20.6
-     - 31.9
-     - 17.3
+     - 20.7
+     - 32.4
+     - 17.6
    * - Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV)
      - 1.5 max
      - extracted
@@ -304,7 +309,7 @@ figures are in the same tables of the CI runs of commits abdb7c1
    * - Current from both rails at 2.8 V and 27 C (uA)
      - 6 max
      - extracted
-     - 2.70
+     - 2.67
      -
      -
    * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
@@ -369,7 +374,7 @@ the flow script times the slow and fast libraries itself.
 
 The project holds the design to further rows of its own.
 
-.. list-table:: Design rows (CI run of 7dd9512)
+.. list-table:: Design rows (CI run of 6ef2b90)
    :header-rows: 1
    :widths: 34 8 12 14 14 14
 
@@ -394,15 +399,15 @@ The project holds the design to further rows of its own.
    * - AMP 20 us after READY rises against READY held low, whole chain (mV)
      - 0.15
      - extracted
-     - 0.014
+     - 0.016
      - 0.004
-     - 0.008
+     - 0.015
    * - The same with 1 aF more from READY to INN or to INP, the worse (mV)
      - 0.15
      - extracted
-     - 0.087
-     - 0.050
-     - 0.085
+     - 0.088
+     - 0.049
+     - 0.093
    * - Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV)
      - 1.5
      - extracted
@@ -413,8 +418,8 @@ The project holds the design to further rows of its own.
      - 2
      - extracted
      - 0.053
-     - 0.002
-     - 0.681
+     - 0.001
+     - 0.676
    * - RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us)
      - 3.0
      - extracted
@@ -504,11 +509,11 @@ the L-match and no RF, at the three corners and at the two crossings that
 the specification names for the block benches: ss, 0 C, 2.0 V with passives
 bcs (slow_cold_rc_fast), and ff, 70 C, 2.0 V with passives bcs
 (fast_hot_low_supply). The cell ramps from 0 V to the corner's supply in
-10 us, or in 1 ms. Its figures come from the CI run of 7dd9512, which
-ended SIGNOFF PASS. The trim bench's 20 samples at tt are each powered up
+10 us, or in 1 ms. Its figures come from the CI run of 6ef2b90, in
+which this configuration ended SIGNOFF PASS. The trim bench's 20 samples at tt are each powered up
 the same way before their trim (design rows above).
 
-.. list-table:: Power-up rows, extracted (CI run of 7dd9512)
+.. list-table:: Power-up rows, extracted (CI run of 6ef2b90)
    :header-rows: 1
    :widths: 34 8 10 10 10 14 14
 
@@ -530,20 +535,20 @@ the same way before their trim (design rows above).
      - 10
      - 0.27
      - 0.19
-     - 0.42
+     - 0.43
      - 0.24
-     - 0.39
+     - 0.40
    * - The same, worst of 8 mismatch samples (mV)
      - 10
      -
      - 3.62 (sample 4)
-     - 3.59 (sample 4)
+     - 3.58 (sample 4)
      -
      -
    * - AMP minus VREF 20 us after READY, 1 ms ramp (mV)
      - 10
      - 0.63
-     - 0.19
+     - 0.35
      - 0.78
      -
      -
@@ -556,23 +561,23 @@ the same way before their trim (design rows above).
      - 0
    * - READY after the start of the 10 us ramp (us, printed)
      -
-     - 114
-     - 198
-     - 62
-     - 106
-     - 65
+     - 116
+     - 200
+     - 63
+     - 107
+     - 66
    * - VBAT when READY rises on the 1 ms ramp (V, printed)
      -
      - 1.89
      - 2.00
-     - 1.72
+     - 1.73
      -
      -
    * - AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed)
      -
      - -6.9
-     - -0.2
-     - -8.7
+     - -0.3
+     - -8.6
      -
      -
 
@@ -581,7 +586,51 @@ the timer has then run, so on the 1 ms ramp at tt and fast_hot it rises
 before the cell has reached its supply. VREF still climbs with the cell after that, and the
 stage's high-pass, whose corner is below 20 Hz, brings AMP back to VREF
 over seconds. Until then a part powered up on a slow ramp at fast_hot
-needs up to 8.7 mV more signal to trip, 0.87 mV at DETP.
+needs up to 8.6 mV more signal to trip, 0.86 mV at DETP.
+
+The same configuration loses the cell at rest: it falls to 0 V in 1 us,
+stays there for 10 us or 1 ms and ramps back in 10 us, with TRIM 15, the
+RF port terminated and no RF, at the three corners. RT's leaker in
+dw_reference takes its gate from the start-up leg's SU, which is high until
+the core runs and rises with every cell ramp, so each power-up empties
+READY's timer, whatever charge the loss left on it, and READY waits the
+timer's whole run from the core's start (failure note on READY after a loss
+of the cell).
+
+.. list-table:: Loss of the cell, extracted (CI run of 6ef2b90), 10 us / 1 ms at 0 V
+   :header-rows: 1
+   :widths: 40 8 14 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - AMP minus VREF 20 us after READY (mV)
+     - 10
+     - 0.27 / 0.27
+     - 0.19 / 0.19
+     - 0.43 / 0.43
+   * - AMP minus VREF 0.5 ms after the cell is back (mV)
+     - 10
+     - 0.24 / 0.24
+     - 0.19 / 0.19
+     - 0.43 / 0.44
+   * - RX_N shows carrier at TRIM 15 after the cell is back
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - READY after the cell is back (us, printed)
+     -
+     - 106 / 108
+     - 182 / 192
+     - 54 / 55
+
+While the cell ramps back after a loss, READY may first follow it while
+it is under about 1.2 V, until the start-up leg has emptied the timer and
+the timer's chain pulls READY down; the stage is then held for the timer's
+whole run.
 
 Baseband stage
 --------------
@@ -814,9 +863,9 @@ a frame, and its reset test fails on any unknown output.
 Current by block
 ----------------
 
-The current bench gives 2.70 uA from both rails at tt with the core
-extracted (2.20 uA from the cell and 0.50 uA from VDDL, CI run of commit
-7dd9512). It runs at a gmin of 1e-10 S, whose current adds to the figure,
+The current bench gives 2.67 uA from both rails at tt with the core
+extracted (2.20 uA from the cell and 0.46 uA from VDDL, CI run of commit
+6ef2b90). It runs at a gmin of 1e-10 S, whose current adds to the figure,
 so the figure is an upper bound. The block figures
 come from hand runs of each block's schematic at tt, dw_reference's after
 the timer's own bias of commit 7dd9512. The detector ran with
@@ -854,7 +903,7 @@ Layout
 dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
 in ``layout/`` from the kit's device generators, and every bench simulates
 their extracted layout. Each has its own analog sign-off, which passed with
-DRC and LVS clean in the CI run of commit 7dd9512. The kit's KLayout
+DRC and LVS clean in the CI run of commit 6ef2b90. The kit's KLayout
 antenna deck runs on each of them as a row of that sign-off, and found no
 violation; no density deck runs on these cells. dw_reference,
 dw_threshold and dw_comparator are not drawn yet, and the correlator is
@@ -889,7 +938,7 @@ routed on its own by the flow bench, not yet joined to the analog layout.
        0.4 um fingers as ten rows on one centroid, the 112.6 um zero
        resistor as eight strips in series
 
-.. list-table:: Rows of each drawn block, extracted (CI run of 7dd9512)
+.. list-table:: Rows of each drawn block, extracted (CI run of 6ef2b90)
    :header-rows: 1
 
    * - Block
