@@ -174,6 +174,77 @@ proc bench::ngspice {deck} {
     error "bench: the operating point of $deck fell back to a transient one$stopped (see $log)"
 }
 
+# Commands side by side, each a process of its own whose output (standard
+# error too) is gathered while the bench goes on. bench::start starts one
+# and returns its handle. bench::finish waits for every handle that it is
+# given, even after one has failed, so that no run is left behind, and
+# returns their outputs in the same order; a command that exited other than
+# 0 makes it raise one error that names each such command with its output.
+namespace eval bench {
+    variable gathered
+    array set gathered {}
+    variable ended
+    array set ended {}
+}
+
+proc bench::start {args} {
+    variable gathered
+    if {![llength $args]} {
+        error "bench: start needs a command"
+    }
+    set channel [open |[concat $args [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set gathered($channel) ""
+    fileevent $channel readable [list bench::gather $channel]
+    return [list $channel $args]
+}
+
+proc bench::gather {channel} {
+    variable gathered
+    variable ended
+    append gathered($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set ended($channel) 1
+    }
+}
+
+proc bench::finish {handles} {
+    variable gathered
+    variable ended
+    set outputs {}
+    set failures {}
+    foreach handle $handles {
+        lassign $handle channel command
+        while {![info exists ended($channel)]} {
+            vwait [namespace current]::ended($channel)
+        }
+        fconfigure $channel -blocking 1
+        set output $gathered($channel)
+        set failed [catch {close $channel} message]
+        unset gathered($channel) ended($channel)
+        if {$failed} {
+            set said [string trim $output]
+            if {$said eq ""} {
+                set said $message
+            }
+            lappend failures "[join $command] failed: $said"
+        }
+        lappend outputs $output
+    }
+    if {[llength $failures]} {
+        error "bench: [join $failures "; "]"
+    }
+    return $outputs
+}
+
+# the command that runs one deck through bench::ngspice in a process of its
+# own, for bench::start
+proc bench::deck_command {deck} {
+    variable root
+    return [list [info nameofexecutable] [file join $root bench deck.tcl] $deck]
+}
+
 # a deck's text with its Nth "*@start" comment made a line of the deck, the
 # others left as comments
 proc bench::with_start {text number} {

@@ -720,13 +720,48 @@ proc model::main {} {
     set folder [bench::env SIGNOFF_DIR]
     set vlogic [bench::corner_param vlogic]
 
-    # production trim at 27 C
-    set code [trim::search trim::sim_trial]
-    puts "trim_code = $code"
+    # The detector sweep, the transistor run of one bit and the noise
+    # estimate need no trim code, so they run beside the trim search and
+    # the decks that take its code: the bit's run alone takes about half of
+    # the bench's time.
+    set period [expr {1.0 / $frequency}]
+    set envelope "0 0 $settle 0"
+    set time $settle
+    foreach level $sweep_dbm {
+        set peak [source_peak $level]
+        append envelope " [expr {$time + 20e-9}] $peak [expr {$time + $level_time}] $peak"
+        set time [expr {$time + $level_time}]
+    }
+    set detector_deck [rf_deck detector $envelope $time "v(rfin) det" 0]
+    set start $settle
+    set stop [expr {$start + $bit + 3e-6}]
+    set peak [source_peak $level_dbm]
+    set envelope "0 0 $start 0 [expr {$start + 20e-9}] $peak [expr {$start + $bit}] $peak [expr {$start + $bit + 20e-9}] 0"
+    set bit_deck [rf_deck bit $envelope $stop "v(amp)" 1]
+    set noise_bench [file join $bench::root bench settled_op.tcl]
+    set noise_deck [file join $bench::root bench noise.sp]
+    set beside [list [bench::start {*}[bench::deck_command $bit_deck]] \
+        [bench::start {*}[bench::deck_command $detector_deck]] \
+        [bench::start [info nameofexecutable] $noise_bench $noise_deck 30e-6]]
+
+    # production trim at 27 C, then the stage and the supply decks at its
+    # code side by side
+    if {[catch {
+        set code [trim::search trim::sim_trial]
+        puts "trim_code = $code"
+        lassign [stage_deck $code] deck hold
+        bench::finish [list [bench::start {*}[bench::deck_command $deck]] \
+            [bench::start {*}[bench::deck_command [psr_deck $code]]]]
+    } message options]} {
+        catch {bench::finish $beside}
+        return -options $options $message
+    }
+    if {[catch {bench::finish $beside} outputs]} {
+        error "model: $outputs"
+    }
+    set noise_output [lindex $outputs 2]
 
     # stage and comparator
-    lassign [stage_deck $code] deck hold
-    bench::ngspice $deck
     set source [file join $folder stage_ramp.data]
     lassign [trip_figures $source $settle [expr {$settle + $ramp_time + 5e-6}] $vlogic] rise_mv fall_mv
     set trip [expr {[check trip_mv $rise_mv 0 100 $source] / 1000.0}]
@@ -749,15 +784,6 @@ proc model::main {} {
     check hp_corner $corner 0 1e6 [file join $folder stage_hold.data]
 
     # detector against level
-    set period [expr {1.0 / $frequency}]
-    set envelope "0 0 $settle 0"
-    set time $settle
-    foreach level $sweep_dbm {
-        set peak [source_peak $level]
-        append envelope " [expr {$time + 20e-9}] $peak [expr {$time + $level_time}] $peak"
-        set time [expr {$time + $level_time}]
-    }
-    bench::ngspice [rf_deck detector $envelope $time "v(rfin) det" 0]
     set source [file join $folder detector.data]
     lassign [detector_figures $source $settle [llength $sweep_dbm] $level_time $level_window $period] \
         peaks outputs det_tau
@@ -772,25 +798,14 @@ proc model::main {} {
     set match_gain [check match_gain [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}] 0 1e3 $source]
 
     # supply rejection and noise
-    bench::ngspice [psr_deck $code]
     set source [file join $folder psr.data]
     set psr_db [check psr_db [psr_figure $source 40e-6 70e-6] -200 200 $source]
-    set noise_bench [file join $bench::root bench settled_op.tcl]
-    set noise_deck [file join $bench::root bench noise.sp]
-    if {[catch {exec [info nameofexecutable] $noise_bench $noise_deck 30e-6 2>@1} output]} {
-        error "model: the noise estimate of $noise_deck failed: $output"
-    }
-    if {[catch {bench::value $output noise_mv_rms} noise_mv]} {
+    if {[catch {bench::value $noise_output noise_mv_rms} noise_mv]} {
         error "model: $noise_mv of $noise_bench on $noise_deck"
     }
     check noise_mv_rms $noise_mv 0 1e3 $noise_deck
 
     # transistor run of one bit
-    set start $settle
-    set stop [expr {$start + $bit + 3e-6}]
-    set peak [source_peak $level_dbm]
-    set envelope "0 0 $start 0 [expr {$start + 20e-9}] $peak [expr {$start + $bit}] $peak [expr {$start + $bit + 20e-9}] 0"
-    bench::ngspice [rf_deck bit $envelope $stop "v(amp)" 1]
     set source [file join $folder bit.data]
     lassign [burst_amplitude $source $start [expr {$start + $bit + 1e-6}]] transistor_amp amp_rest
 

@@ -216,4 +216,47 @@ test fallback-3 {falling back from every start fails, and says that the last run
     }
 } -returnCodes error -match glob -result {bench: the operating point of *t.sp fell back to a transient one, and the last run stopped: bench: ngspice failed on *Timestep too small*}
 
+# a small Tcl script as a command: it sleeps for ms milliseconds, prints
+# its text and exits with code
+proc sleeper {folder name ms text code} {
+    set script [file join $folder $name.tcl]
+    bench::spit $script "after $ms\nputs {$text}\nexit $code\n"
+    return [list [info nameofexecutable] $script]
+}
+
+test side-1 {commands side by side give their outputs in the order they were given, not the order they ended} -body {
+    set folder [makeDirectory side_1]
+    set slow [bench::start {*}[sleeper $folder slow 400 first 0]]
+    set fast [bench::start {*}[sleeper $folder fast 10 second 0]]
+    lmap output [bench::finish [list $slow $fast]] {string trim $output}
+} -result {first second}
+
+test side-2 {a command that fails is named with its output, and the others are still waited for} -body {
+    set folder [makeDirectory side_2]
+    set bad [bench::start {*}[sleeper $folder bad 10 broken 1]]
+    set late [bench::start {*}[sleeper $folder late 300 done 0]]
+    catch {bench::finish [list $bad $late]} message
+    list [string match {bench: *bad.tcl failed: broken} $message] [array size bench::gathered]
+} -result {1 0}
+
+test side-3 {a deck run in a process of its own goes through bench::ngspice and its other starts} -body {
+    set folder [makeDirectory side_3]
+    set deck [file join $folder t.sp]
+    bench::spit $deck "* deck\n*@start .nodeset v(a)=1\n.end\n"
+    with_fake_ngspice $folder {
+        set outputs [bench::finish [list [bench::start {*}[bench::deck_command $deck]]]]
+    }
+    list [llength $outputs] [string trim [lindex $outputs 0]] [file exists [file join $folder t.fallback1.log]]
+} -result {1 {} 1}
+
+test side-4 {a deck that fails in its own process fails the bench with bench::ngspice's error} -body {
+    set folder [makeDirectory side_4]
+    set deck [file join $folder t.sp]
+    bench::spit $deck "* deck\n.end\n"
+    with_fake_ngspice $folder {
+        catch {bench::finish [list [bench::start {*}[bench::deck_command $deck]]]} message
+    }
+    string match {bench: *deck.tcl *t.sp failed: bench: the operating point of *t.sp fell back to a transient one*} $message
+} -result 1
+
 cleanupTests

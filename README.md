@@ -247,7 +247,7 @@ lists every part of the specification that is not built yet.
 | `make signoff` | `signoff run signoff/dogwatch.toml` |
 | `make crossings JOBS=4` | the shortest benches and the power-up at the four corner crossings, outside CI, one crossing after another (21 to 28 minutes a crossing at two jobs, with the four crossings run at once on eight cores); writes `doc/crossings.rst` |
 | `signoff run signoff/powerup.toml` | the whole chain's power-up on 10 us and 1 ms cell ramps, with the hold mode's margin, at five corners and 16 mismatch samples, and after the cell at rest is lost for 10 us or 1 ms, at three corners (about 15 minutes on two cores) |
-| `make sim BENCH=model CORNER=slow_cold` | the model bench at one corner: block runs, the model's parameters, then wake codes, sensitivity and agreement (about 5 minutes of one core) |
+| `make sim BENCH=model CORNER=slow_cold` | the model bench at one corner: block runs, the model's parameters, then wake codes, sensitivity and agreement (646 s at slow_cold on an idle machine, with its runs side by side on up to three cores: failure note on the model bench's time-out) |
 | `make sim BENCH=logic` | the correlator's bench around the model and its reset test in Icarus (seconds) |
 | `make sim BENCH=flow` | the correlator through OpenROAD-flow-scripts on ihp-sg13g2 with `flow/run.tcl` (about 1.5 minutes) |
 | `make plots RUN=DIR NAME="..."` | the datasheet's plots in `doc/plots/` from a finished sign-off run in the checkout DIR |
