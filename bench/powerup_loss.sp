@@ -71,9 +71,8 @@ let ready_at_rest = ready_rest gt 0.5 * cell_rest
 let back_at = 21u + toff
 meas tran ready_at when v(xa.ready)=1.0 rise=last from=12u
 let ready_us = (ready_at - back_at) * 1e6
-meas tran vref_final find v(xa.vref) at=9u
 meas tran vref_ready find v(xa.vref) at=ready_at
-let vref_short_mv = 1e3 * (vref_final - vref_ready)
+let vref_short_mv = 1e3 * (vref_before - vref_ready)
 
 * where AMP rests against VREF 20 us after READY and 0.5 ms after the cell is back
 let rest_at = ready_at + 20u
