@@ -74,6 +74,14 @@ let ready_us = (ready_at - back_at) * 1e6
 meas tran vref_ready find v(xa.vref) at=ready_at
 let vref_short_mv = 1e3 * (vref_before - vref_ready)
 
+* READY on the ramp back and 20 us after it, against the level that the loss
+* left on it from the reservoir VBF: the hold must stay closed throughout
+let ramp_at = 11u + toff
+let early_to = back_at + 20u
+meas tran ready_left find v(xa.ready) at=ramp_at
+meas tran ready_early max v(xa.ready) from=ramp_at to=early_to
+let ready_rise_mv = 1e3 * (ready_early - ready_left)
+
 * where AMP rests against VREF 20 us after READY and 0.5 ms after the cell is back
 let rest_at = ready_at + 20u
 meas tran amp_rest find v(xa.amp) at=rest_at
@@ -90,6 +98,6 @@ let vth_over_amp_mv = 1e3 * (vth_late - amp_late)
 meas tran rx_min min v(rx_n) from=back_at to=late_at
 meas tran rail avg v(vddl) from=back_at to=late_at
 let carrier_seen = rx_min lt 0.5 * rail
-print ready_at_rest before_offset_mv ready_us vref_short_mv rest_offset_mv late_offset_mv vth_over_amp_mv carrier_seen
+print ready_at_rest before_offset_mv ready_rise_mv ready_us vref_short_mv rest_offset_mv late_offset_mv vth_over_amp_mv carrier_seen
 .endc
 .end

@@ -56,6 +56,10 @@ XCI VBAT RN cap_cmim w=5u l=5u
 XMNL RN VBAT VBAT VBAT sg13_hv_pmos w=4u l=0.45u $ off, leaks more than mrn
 XMOP R1 RN VBAT VBAT sg13_hv_pmos w=1u l=1u
 XMON R1 RN VSS VSS sg13_hv_nmos w=1u l=1u
+* while su is high (the core not running, or a cell ramp before bn is up) r1 is held low,
+* and so ready: after a short loss rt still holds charge on the ramp back, and ready
+* followed its reservoir vbf to 0.78 v until xmrl had emptied rt
+XMRQ R1 SU VSS VSS sg13_hv_nmos w=1u l=1u $ beats xmop's 1u/1u pmos; off with su at 0 v once the core runs
 
 * ready buffer, for an edge of about 2 ns: on an edge of tens to hundreds of
 * nanoseconds the hold switches in dw_feedback leave unequal charge on inn and

@@ -75,19 +75,55 @@ Further runs of the same bench, not rows of the configuration: 0 us off
 and 54 us, and 10 ms off at tt 109 us; AMP ended within 0.44 mV of VREF
 in each, with no carrier.
 
+READY on the ramp back
+----------------------
+
+With the fix above, READY still first followed its buffer's reservoir VBF
+while the cell ramped back after a loss, until SU had emptied RT and the
+timer's chain pulled READY down: RT's leftover charge kept XMRN on, RN low
+and READY's buffer passing VBF. On the 10 us ramp at tt after 10 us off
+READY reached 0.78 V with the cell at 1.6 V, 6 us after the return began.
+The hold then closed again for the timer's whole run, so no row of the
+stage moved, but READY was not held low throughout.
+
+Second fix: XMRQ, a 1u/1u NMOS from R1 to VSS with its gate on SU, holds
+R1 low, and with it READY, while SU is high, that is while the core does
+not run or the cell ramps before BN is up. It beats XMOP, R1's 1u/1u pull-
+up; once the core runs SU sits at 0 V and XMRQ is off. The row
+``loss_ready`` of ``signoff/powerup.toml`` came with it: READY's highest
+level from the start of the ramp back to 20 us after the cell is back,
+less the level that the loss left on it from VBF, at most 0.1 V.
+
+``signoff sim signoff/powerup.toml powerup_loss`` at each corner and off
+time, core extracted, before (commit b3b6480 with the new row) and after
+the second fix:
+
+==========  =====  ================  ===============
+corner      off    before (mV)       after (mV)
+==========  =====  ================  ===============
+tt          10 us  517.7             35.5
+tt          1 ms   28.2              28.4
+slow_cold   10 us  525.3             21.4
+slow_cold   1 ms   32.1              32.1
+fast_hot    10 us  630.8             64.5
+fast_hot    1 ms   22.2              21.6
+==========  =====  ================  ===============
+
+After 1 ms off RT has leaked below XMRN's threshold, so READY did not rise
+before the second fix either. In the same runs the bench's other rows
+moved by at most 0.011 mV, and READY's last rise came 0.1 to 1.3 us later.
+
 Left as it is
 -------------
 
-While the cell ramps back after a loss, READY first follows its buffer's
-reservoir VBF until SU has emptied RT and the timer's chain pulls READY
-down: RT's leftover charge keeps XMRN on, RN low and READY's buffer
-passing VBF. On the 10 us ramp at tt after 10 us off READY reached 0.63 V
-with the cell at 1.4 V, 4 us after the return began. On a 1 ms ramp after
-10 us off (scratch runs of the same deck with the ramp lengthened) READY
-followed the cell up to 1.2 V at tt and to 0.8 to 0.9 V at slow_cold and
-fast_hot before it fell. The stage is not biased at those levels, and the
-hold then closes again for the timer's whole run: READY rose at VBAT 1.91,
-2.0 and 1.72 V at tt, slow_cold and fast_hot, as on a ramp from a fully
-discharged part, and AMP stood 0.62, 0.20 and 0.78 mV from VREF 20 us
-later, with no carrier. The bench takes READY's last rise as the one that
-opens the stage.
+On a 1 ms ramp after 10 us off (scratch runs of the same deck with the
+ramp lengthened, after the second fix) READY still follows the cell while
+it is under about 1 V, up to 0.81 V at tt (cell 0.92 V), 0.96 V at
+slow_cold (cell 1.06 V) and 0.56 V at fast_hot (cell 0.64 V), because SU
+lags the cell and turns XMRQ on only near its threshold; before the second
+fix READY had reached 1.31 V at tt. No part of the chain is biased at
+those levels, the hold then closes again for the timer's whole run, and
+READY's last rise came at the cell's 1.92 V at tt, 2.0 V at slow_cold and
+1.72 V at fast_hot, as on a ramp from a fully discharged part. AMP stood
+0.62, 0.19 and 0.78 mV from VREF 20 us later, with no carrier. The bench
+takes READY's last rise as the one that opens the stage.
