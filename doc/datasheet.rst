@@ -46,7 +46,7 @@ held at its rest: INP on VREF, and INN closed to AMP through a hold
 resistance of about 25 Mohm, above whose corner Cf carries the loop as in
 use, so that the held stage follows the supply ramp without ringing.
 READY's timer runs only once the cell stands an input pair's headroom above
-VREF, and READY rises when it has run, 116 us after the start of a 10 us
+VREF, and READY rises when it has run, 117 us after the start of a 10 us
 cell ramp at tt (Power-up, below). Every power-up empties the timer first,
 also one that follows a short loss of the cell. An unpowered or unbiased cell side leaves RX_N reading no
 carrier.
@@ -228,18 +228,16 @@ The sign-off corners are these.
 
 Each block's shortest bench and the whole chain's power-up also ran once at
 the four crossings of these ranges with the core extracted, on commit
-6ef2b90, and every row was met there (Crossings, section Rows).
+6ef2b90, and every row was met there (Crossings, section Rows). They were
+not run again on commit 910a5c0, whose XMRQ changes READY's buffer during
+every power-up.
 
 Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/dogwatch.toml`` in the
-CI run of commit 6ef2b90 but three: that run met every other row, while the
-model bench stopped at slow_cold (failure note on a run that fell back and
-then stopped), and its wake code trials, agreement and sensitivity at
-slow_cold come from ``signoff sim signoff/dogwatch.toml model --corner
-slow_cold`` on commit 94822de, which repaired the bench. The stretch rows
-that the run missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
+CI run of commit 910a5c0, which ended SIGNOFF PASS with every row and
+planted fault met. The stretch rows that the run missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
 dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
 dw_comparator simulated from their schematics. The startup and threshold
 benches hold no drawn block, so their figures are schematic. A model
@@ -248,7 +246,7 @@ by the model bench from runs of the extracted core. The first version's
 figures are in the same tables of the CI runs of commits abdb7c1
 (schematic) and cc75b78 and 0b225c4 (extracted).
 
-.. list-table:: Rows of the specification (CI run of 6ef2b90)
+.. list-table:: Rows of the specification (CI run of 910a5c0)
    :header-rows: 1
    :widths: 30 8 12 14 14 14
 
@@ -291,25 +289,25 @@ figures are in the same tables of the CI runs of commits abdb7c1
    * - Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us)
      - 50 max
      - schematic
-     - 20.7
-     - 32.4
-     - 17.6
+     - 20.8
+     - 32.8
+     - 17.7
    * - Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV)
      - 1.5 max
      - extracted
-     - 0.76 (sample 13)
+     - 0.84 (sample 8)
      -
      -
    * - Trip point sigma before trim (mV, printed)
      - 
      - extracted
-     - 3.58
+     - 3.83
      -
      -
    * - Current from both rails at 2.8 V and 27 C (uA)
      - 6 max
      - extracted
-     - 2.67
+     - 2.70
      -
      -
    * - Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB)
@@ -374,7 +372,7 @@ the flow script times the slow and fast libraries itself.
 
 The project holds the design to further rows of its own.
 
-.. list-table:: Design rows (CI run of 6ef2b90)
+.. list-table:: Design rows (CI run of 910a5c0)
    :header-rows: 1
    :widths: 34 8 12 14 14 14
 
@@ -399,19 +397,19 @@ The project holds the design to further rows of its own.
    * - AMP 20 us after READY rises against READY held low, whole chain (mV)
      - 0.15
      - extracted
-     - 0.016
+     - 0.014
      - 0.004
-     - 0.015
+     - 0.013
    * - The same with 1 aF more from READY to INN or to INP, the worse (mV)
      - 0.15
      - extracted
-     - 0.088
-     - 0.049
-     - 0.093
+     - 0.086
+     - 0.051
+     - 0.091
    * - Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV)
      - 1.5
      - extracted
-     - 0.93 (sample 17)
+     - 0.95 (sample 8)
      -
      -
    * - AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV)
@@ -419,7 +417,7 @@ The project holds the design to further rows of its own.
      - extracted
      - 0.053
      - 0.001
-     - 0.676
+     - 0.677
    * - RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us)
      - 3.0
      - extracted
@@ -453,7 +451,7 @@ The project holds the design to further rows of its own.
    * - Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV)
      - 2
      - schematic
-     - 1.84
+     - 1.81
      -
      -
    * - False wakes during a supply ramp, CODE 0xFF / 0xF0
@@ -483,7 +481,7 @@ The project holds the design to further rows of its own.
    * - AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV)
      - 10
      - extracted
-     - 3.62 (sample 4)
+     - 3.35 (sample 3)
      -
      -
    * - Carrier seen in the same power-ups at TRIM 00000
@@ -509,11 +507,11 @@ the L-match and no RF, at the three corners and at the two crossings that
 the specification names for the block benches: ss, 0 C, 2.0 V with passives
 bcs (slow_cold_rc_fast), and ff, 70 C, 2.0 V with passives bcs
 (fast_hot_low_supply). The cell ramps from 0 V to the corner's supply in
-10 us, or in 1 ms. Its figures come from the CI run of 6ef2b90, in
+10 us, or in 1 ms. Its figures come from the CI run of 910a5c0, in
 which this configuration ended SIGNOFF PASS. The trim bench's 20 samples at tt are each powered up
 the same way before their trim (design rows above).
 
-.. list-table:: Power-up rows, extracted (CI run of 6ef2b90)
+.. list-table:: Power-up rows, extracted (CI run of 910a5c0)
    :header-rows: 1
    :widths: 34 8 10 10 10 14 14
 
@@ -541,14 +539,14 @@ the same way before their trim (design rows above).
    * - The same, worst of 8 mismatch samples (mV)
      - 10
      -
-     - 3.62 (sample 4)
-     - 3.58 (sample 4)
+     - 3.17 (sample 3)
+     - 3.68 (sample 3)
      -
      -
    * - AMP minus VREF 20 us after READY, 1 ms ramp (mV)
      - 10
      - 0.63
-     - 0.35
+     - 0.23
      - 0.78
      -
      -
@@ -561,10 +559,10 @@ the same way before their trim (design rows above).
      - 0
    * - READY after the start of the 10 us ramp (us, printed)
      -
-     - 116
+     - 117
      - 200
-     - 63
-     - 107
+     - 64
+     - 108
      - 66
    * - VBAT when READY rises on the 1 ms ramp (V, printed)
      -
@@ -576,7 +574,7 @@ the same way before their trim (design rows above).
    * - AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed)
      -
      - -6.9
-     - -0.3
+     - -0.2
      - -8.6
      -
      -
@@ -597,7 +595,7 @@ READY's timer, whatever charge the loss left on it, and READY waits the
 timer's whole run from the core's start (failure note on READY after a loss
 of the cell).
 
-.. list-table:: Loss of the cell, extracted (CI run of 6ef2b90), 10 us / 1 ms at 0 V
+.. list-table:: Loss of the cell, extracted (CI run of 910a5c0), 10 us / 1 ms at 0 V
    :header-rows: 1
    :widths: 40 8 14 14 14
 
@@ -615,22 +613,28 @@ of the cell).
      - 10
      - 0.24 / 0.24
      - 0.19 / 0.19
-     - 0.43 / 0.44
+     - 0.43 / 0.43
    * - RX_N shows carrier at TRIM 15 after the cell is back
      - 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
+   * - READY's rise on the ramp back, over what the loss left on it (mV)
+     - 100
+     - 35.5 / 28.4
+     - 21.4 / 32.1
+     - 64.5 / 21.6
    * - READY after the cell is back (us, printed)
      -
-     - 106 / 108
-     - 182 / 192
+     - 106 / 109
+     - 183 / 193
      - 54 / 55
 
-While the cell ramps back after a loss, READY may first follow it while
-it is under about 1.2 V, until the start-up leg has emptied the timer and
-the timer's chain pulls READY down; the stage is then held for the timer's
-whole run.
+While the cell ramps back after a loss, the start-up leg's SU holds READY
+low until the core runs: XMRQ in dw_reference pulls READY's buffer input
+R1 low while SU is high. On a 1 ms ramp after a loss (scratch runs, not
+rows) READY still follows the cell while it is under about 1 V, before SU
+turns that hold on; the stage is then held for the timer's whole run.
 
 Baseband stage
 --------------
@@ -739,9 +743,9 @@ corner, then moves to its corner's temperature and supply.
    trim bench at tt: at the nominal code before trim (signed), and after
    trim (the figure of the trim row, absolute).
 
-At code 14 the untrimmed trip point lay 2.57 mV above the 7 mV target on
-average over the 20 samples of the CI run of 7dd9512, and the trimmed codes
-ran from 11 to 19, most near 15. The trim range of 31 codes covers that
+At code 14 the untrimmed trip point lay 2.67 mV above the 7 mV target on
+average over the 20 samples of the CI run of 910a5c0, and the trimmed codes
+ran from 12 to 20, most from 13 to 16. The trim range of 31 codes covers that
 offset with margin on both sides, so the nominal code of the plan was left
 as it is.
 
@@ -863,9 +867,9 @@ a frame, and its reset test fails on any unknown output.
 Current by block
 ----------------
 
-The current bench gives 2.67 uA from both rails at tt with the core
-extracted (2.20 uA from the cell and 0.46 uA from VDDL, CI run of commit
-6ef2b90). It runs at a gmin of 1e-10 S, whose current adds to the figure,
+The current bench gives 2.70 uA from both rails at tt with the core
+extracted (2.20 uA from the cell and 0.50 uA from VDDL, CI run of commit
+910a5c0). It runs at a gmin of 1e-10 S, whose current adds to the figure,
 so the figure is an upper bound. The block figures
 come from hand runs of each block's schematic at tt, dw_reference's after
 the timer's own bias of commit 7dd9512. The detector ran with
@@ -903,7 +907,7 @@ Layout
 dw_detector, dw_feedback and dw_ota are drawn, each by a Magic Tcl script
 in ``layout/`` from the kit's device generators, and every bench simulates
 their extracted layout. Each has its own analog sign-off, which passed with
-DRC and LVS clean in the CI run of commit 6ef2b90. The kit's KLayout
+DRC and LVS clean in the CI run of commit 910a5c0. The kit's KLayout
 antenna deck runs on each of them as a row of that sign-off, and found no
 violation; no density deck runs on these cells. dw_reference,
 dw_threshold and dw_comparator are not drawn yet, and the correlator is
@@ -938,7 +942,7 @@ routed on its own by the flow bench, not yet joined to the analog layout.
        0.4 um fingers as ten rows on one centroid, the 112.6 um zero
        resistor as eight strips in series
 
-.. list-table:: Rows of each drawn block, extracted (CI run of 6ef2b90)
+.. list-table:: Rows of each drawn block, extracted (CI run of 910a5c0)
    :header-rows: 1
 
    * - Block

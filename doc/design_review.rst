@@ -303,7 +303,7 @@ listed in ``signoff/pending``.
        preamplifier from VBAT under a strong carrier (failure notes on the
        stage's input limit and on the comparator's release).
      - release bench at every corner (rows ``release_weak`` and
-       ``release_strong``), in CI, CI run of commit 6ef2b90: -45 dBm size 1.21, 1.75 and 0.71 us, 0.25 V 2.31, 2.92 and 1.60 us at tt, slow_cold and fast_hot (extracted);
+       ``release_strong``), in CI, CI run of commit 910a5c0: -45 dBm size 1.21, 1.75 and 0.71 us, 0.25 V 2.31, 2.92 and 1.60 us at tt, slow_cold and fast_hot (extracted);
        the chain at -20 dBm (pending row ``strong-chain``) and the model's
        strong levels (pending row ``model-in-use``) are open
    * - G3
@@ -341,7 +341,7 @@ listed in ``signoff/pending``.
        without them (failure notes on the stage's input limit and on gmin
        in the power-up runs).
      - settle bench at every corner with the junctions in the netlist
-       (row ``amp_offset``), fast_hot at 70 C, in CI, CI run of commit 6ef2b90: 0.25, 0.19 and 0.39 mV at tt, slow_cold and fast_hot (extracted); the rest is taken 36 to 40 us after READY, since a DC solution of the stage did not converge (failure note on the rest level with the junctions)
+       (row ``amp_offset``), fast_hot at 70 C, in CI, CI run of commit 910a5c0: 0.25, 0.19 and 0.39 mV at tt, slow_cold and fast_hot (extracted); the rest is taken 36 to 40 us after READY, since a DC solution of the stage did not converge (failure note on the rest level with the junctions)
    * - L2
      - dw_feedback's INP and INN left 69 um apart on opposite edges, next
        to READY, and ``hold_shift`` passed only through a tuned 0.6 aF
@@ -356,7 +356,7 @@ listed in ``signoff/pending``.
      - rows ``ready_inn`` and ``ready_inp`` of
        ``signoff/dw_feedback.toml`` (at most 0.5 aF, extracted), rows
        ``hold_shift``, ``hold_shift_coupled`` and ``trip_in_use``, in CI,
-       CI run of commit 6ef2b90: READY to INN and to INP 0.000 aF, hold shift 0.016, 0.004 and 0.015 mV, with 1 aF more 0.088, 0.049 and 0.093 mV, trip error in use 0.93 mV at worst (sample 17) (extracted)
+       CI run of commit 910a5c0: READY to INN and to INP 0.000 aF, hold shift 0.014, 0.004 and 0.013 mV, with 1 aF more 0.086, 0.051 and 0.091 mV, trip error in use 0.95 mV at worst (sample 8) (extracted)
    * - L3
      - dw_ota's XM7 was drawn as one 2 um finger, not five 0.4 um fingers,
        so the output mirror ran at 3.87 to 4.10 against 5.01; LVS passed.
@@ -366,7 +366,7 @@ listed in ``signoff/pending``.
        schematic. Each layout script states its matching patterns once and
        stops when a centroid or a mirror image is off.
      - the scripts' own checks (``make layout``); settle and loop benches
-       with the core extracted, CI run of commit 6ef2b90: settling 2.81, 4.09 and 1.73 us, phase margin 86.4, 88.4 and 82.8 deg
+       with the core extracted, CI run of commit 910a5c0: settling 2.81, 4.09 and 1.73 us, phase margin 86.4, 88.4 and 82.8 deg
    * - L4
      - The detector's arms were wired unlike: BN coupled 5.68 fF into DETP
        and 0.21 fF into DETN, DETP's bar was longer, and GS sat on the
@@ -376,7 +376,7 @@ listed in ``signoff/pending``.
      - VSS bars between BN and the outputs, DETP and DETN bars both
        31.6 um, XCS turned so that GS is on its upper plate like GR (in the
        schematic too). BN now couples 0.31 and 0.22 fF.
-     - input bench (gate ratio 0.934, 0.942 and 0.923) and psr bench, extracted, CI run of commit 6ef2b90
+     - input bench (gate ratio 0.934, 0.942 and 0.923) and psr bench, extracted, CI run of commit 910a5c0
    * - L5
      - Cf sat 23 um off the Cin array's centre, on opposite sides.
      - small gain imbalance under a gradient
@@ -410,7 +410,7 @@ listed in ``signoff/pending``.
        (``layout/antenna.tcl``, ``make antenna``), as a row of zero
        violations in each analog configuration. No density deck runs.
      - rows ``antenna`` of ``signoff/dw_detector.toml``,
-       ``dw_feedback.toml`` and ``dw_ota.toml``, CI run of commit 6ef2b90: no violation in any block
+       ``dw_feedback.toml`` and ``dw_ota.toml``, CI run of commit 910a5c0: no violation in any block
    * - D5
      - WAKE latency, the clock's tolerance, the arming time and the
        largest RF input are not given.
@@ -433,7 +433,7 @@ listed in ``signoff/pending``.
      - The row is on the lengthening, the release delay less the rise
        delay of the same bit, at most 3.0 us at every corner and level.
      - release bench at every corner (rows ``release_weak`` and
-       ``release_strong``), in CI, CI run of commit 6ef2b90: -45 dBm size 1.21, 1.75 and 0.71 us, 0.25 V 2.31, 2.92 and 1.60 us at tt, slow_cold and fast_hot (extracted)
+       ``release_strong``), in CI, CI run of commit 910a5c0: -45 dBm size 1.21, 1.75 and 0.71 us, 0.25 V 2.31, 2.92 and 1.60 us at tt, slow_cold and fast_hot (extracted)
    * - V3
      - Once the hold switches are off, READY's swing lands whole on INN or
        INP, so a 0.15 mV row with 5 aF more is out of reach whatever the
@@ -448,7 +448,7 @@ listed in ``signoff/pending``.
        balance).
      - powerup_coupled bench at every corner (row
        ``hold_shift_coupled``) and trim bench over 20 samples (row
-       ``trip_in_use``), in CI, CI run of commit 6ef2b90: READY to INN and to INP 0.000 aF, hold shift 0.016, 0.004 and 0.015 mV, with 1 aF more 0.088, 0.049 and 0.093 mV, trip error in use 0.93 mV at worst (sample 17) (extracted)
+       ``trip_in_use``), in CI, CI run of commit 910a5c0: READY to INN and to INP 0.000 aF, hold shift 0.014, 0.004 and 0.013 mV, with 1 aF more 0.086, 0.051 and 0.091 mV, trip error in use 0.95 mV at worst (sample 8) (extracted)
    * - V4
      - With XRP's well on VREF, a 0.25 V overload drives INP 0.22 V up and
        forward biases XRP's source, 2.7 mV at AMP at fast_hot against the
@@ -458,7 +458,7 @@ listed in ``signoff/pending``.
        eight candidates of well and limit run with the overload bench at
        fast_hot (failure note on the stage's input limit).
      - overload bench at every corner (row ``overload_recovery``), in CI,
-       CI run of commit 6ef2b90: 0.053, 0.001 and 0.676 mV at tt, slow_cold and fast_hot (extracted)
+       CI run of commit 910a5c0: 0.053, 0.001 and 0.677 mV at tt, slow_cold and fast_hot (extracted)
    * - V5
      - A whole-chain strong bit needs reltol 1e-5 for a true baseline,
        about 29 minutes a corner, and the replica fault reruns the model
@@ -467,7 +467,7 @@ listed in ``signoff/pending``.
      - The release is measured in CI on the stage and comparator through
        the detector's output impedance at reltol 1e-4. The chain at
        -20 dBm and the model's strong levels are open.
-     - CI wall-clock in the README (4883 s in the CI run of commit 6ef2b90, past the 30 minutes; pending row ``ci-time``); pending rows
+     - CI wall-clock in the README (4730 s in the CI run of commit 910a5c0, past the 30 minutes; pending row ``ci-time``); pending rows
        ``strong-chain`` and ``model-in-use``
    * - P1
      - Hold closed the amplifier at unity through 0.45 Mohm: 10 to 25
@@ -477,7 +477,11 @@ listed in ``signoff/pending``.
      - ``signoff/powerup.toml``, trim bench, CI run of 7dd9512
    * - P2
      - RT kept its charge through a short loss of the cell, so READY
-       opened an unsettled hold: AMP 27 to 108 mV off.
+       opened an unsettled hold: AMP 27 to 108 mV off. On the ramp back
+       READY also rose 0.52 to 0.63 V above what the loss left on it.
      - stuck or deaf
-     - RT's leaker gated by SU, emptying RT on every power-up.
-     - ``powerup_loss`` rows of ``signoff/powerup.toml``, CI run of 6ef2b90
+     - RT's leaker gated by SU, emptying RT on every power-up; SU holds
+       READY's buffer input R1 low (XMRQ) until the core runs. On a 1 ms
+       ramp READY still follows a cell under about 1 V.
+     - ``powerup_loss`` rows of ``signoff/powerup.toml`` (``loss_ready``
+       among them), CI run of 910a5c0

@@ -32,14 +32,9 @@ OpenROAD flow.
 ## Results
 
 Every figure below comes from `signoff run signoff/dogwatch.toml` in the CI
-run of commit 6ef2b90 (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-27), but three: that run met every other row, while the model
-bench stopped at slow_cold (failure note on a run that fell back and then
-stopped), so its wake code trials, agreement and sensitivity at slow_cold,
-and with them the planted replica fault, were not judged there. Those three
-figures at slow_cold come from `signoff sim signoff/dogwatch.toml model
---corner slow_cold` on commit 94822de, which repaired the bench. The
-stretch rows that the run missed are listed in `signoff/pending`.
+run of commit 910a5c0 (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-27), which ended SIGNOFF PASS with every row and planted fault met.
+The stretch rows that the run missed are listed in `signoff/pending`.
 "extracted" means dw_detector, dw_feedback and dw_ota simulated from their
 extracted layout (capacitance only) with dw_reference, dw_threshold and
 dw_comparator from their schematics, as signoff's notes say; the startup
@@ -56,10 +51,10 @@ CI runs of commits abdb7c1 (schematic), cc75b78 and 0b225c4 (extracted).
 | Comparator toggles under 50 mV, 100 kHz square ripple on VBAT, no RF | 0 | extracted | 0 | 0 | 0 |
 | Settling to 1% of a 0.2 V output step into the comparator (us) | 5 max | extracted | 2.81 | 4.09 | 1.73 |
 | Phase margin of the baseband stage (deg) | 60 min | extracted | 86.4 | 88.4 | 82.8 |
-| Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us) | 50 max | schematic | 20.7 | 32.4 | 17.6 |
-| Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV) | 1.5 max | extracted | 0.76 (sample 13) |  |  |
-| Trip point sigma before trim (mV, printed) |  | extracted | 3.58 |  |  |
-| Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.67 |  |  |
+| Reference current within 5% of final after a 10 us ramp, dw_reference alone with mirror loads (us) | 50 max | schematic | 20.8 | 32.8 | 17.7 |
+| Rising trip point against target after trim, worst of 20 mismatch samples, each powered up first (mV) | 1.5 max | extracted | 0.84 (sample 8) |  |  |
+| Trip point sigma before trim (mV, printed) |  | extracted | 3.83 |  |  |
+| Current from both rails at 2.8 V and 27 C (uA) | 6 max | extracted | 2.70 |  |  |
 | Model against extracted transistors, baseband amplitude of a -45 dBm single-bit burst (dB) | 1 max | model | 0.25 | 0.18 | 0.32 |
 | Sensitivity, lowest RF level that wakes (dBm, stretch) | -50 | model | -51 | -51 | -50 |
 | Supply rejection at 100 kHz, VBAT to AMP minus VTH (dB, stretch) | 40 min | extracted | 34.0 | 33.4 | 37.1 |
@@ -76,26 +71,26 @@ The project holds the design to further rows of its own.
 |---|---|---|---|---|---|
 | VTH minus the peak of AMP under the 50 mV ripple (mV) | 2 min | extracted | 5.81 | 6.07 | 5.88 |
 | Comparator toggles with the ripple doubled to 100 mV | 0 | extracted | 0 | 0 | 0 |
-| AMP 20 us after READY rises against READY held low, whole chain (mV) | 0.15 | extracted | 0.016 | 0.004 | 0.015 |
-| The same with 1 aF more from READY to INN or to INP, the worse (mV) | 0.15 | extracted | 0.088 | 0.049 | 0.093 |
-| Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV) | 1.5 | extracted | 0.93 (sample 17) |  |  |
-| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV) | 2 | extracted | 0.053 | 0.001 | 0.676 |
+| AMP 20 us after READY rises against READY held low, whole chain (mV) | 0.15 | extracted | 0.014 | 0.004 | 0.013 |
+| The same with 1 aF more from READY to INN or to INP, the worse (mV) | 0.15 | extracted | 0.086 | 0.051 | 0.091 |
+| Signed trim error plus the same sample's signed hold shift, worst of 20 samples (mV) | 1.5 | extracted | 0.95 (sample 8) |  |  |
+| AMP from rest 0.5 ms after a 0.25 V, 80 us overload step at DETP (mV) | 2 | extracted | 0.053 | 0.001 | 0.677 |
 | RX_N release minus rise delay, 10 us step of the -45 dBm size at DETP (us) | 3.0 | extracted | 1.21 | 1.75 | 0.71 |
 | RX_N release minus rise delay, 0.25 V, 10 us step at DETP (us) | 3.0 | extracted | 2.31 | 2.92 | 1.60 |
 | Input resistance at 403 MHz (kohm) | 50 min | extracted | 173 | 193 | 150 |
 | Share of RFIN at the signal gate | 0.9 min | extracted | 0.934 | 0.942 | 0.923 |
 | Largest threshold step between adjacent codes (mV) | 2 | schematic | 1.61 | 1.65 | 1.60 |
-| Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV) | 2 | schematic | 1.84 |  |  |
+| Largest threshold step over 20 mismatch samples, mean plus 3 sigma (mV) | 2 | schematic | 1.81 |  |  |
 | False wakes during a supply ramp, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Carrier seen after a supply ramp at TRIM 00000, CODE 0xFF / 0xF0 | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | Cell up first and VDDL later, false wakes and carrier seen | 0 | extracted | 0 / 0 | 0 / 0 | 0 / 0 |
 | AMP minus VREF 36 to 40 us after READY, junctions on INP and INN included (mV) | 10 | extracted | 0.25 | 0.19 | 0.39 |
-| AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV) | 10 | extracted | 3.62 (sample 4) |  |  |
+| AMP minus VREF 20 us after READY in the trim bench's power-up, worst of 20 samples (mV) | 10 | extracted | 3.35 (sample 3) |  |  |
 | Carrier seen in the same power-ups at TRIM 00000 | 0 | extracted | 0 |  |  |
 
 Every row above is met but the two stretch rows of supply rejection and of
 the noise at fast_hot, which `signoff/pending` lists with the parts not
-built yet. The current is 2.20 uA from the cell and 0.46 uA from VDDL;
+built yet. The current is 2.20 uA from the cell and 0.50 uA from VDDL;
 the current bench runs at a gmin of 1e-10 S, whose
 current adds to the figure, so it is an upper bound. AMP minus VREF 36 to
 40 us after READY is the settle bench's rest, with the junctions on INP and
@@ -147,12 +142,12 @@ the trim bench's 20 power-ups (rows above).
 |---|---|---|---|---|---|---|
 | Phase margin of the stage while READY holds it (deg) | 60 min | 67.1 | 63.6 | 70.3 | 67.7 | 69.9 |
 | AMP minus VREF 20 us after READY, 10 us ramp (mV) | 10 | 0.27 | 0.19 | 0.43 | 0.24 | 0.40 |
-| The same, worst of 8 mismatch samples (mV) | 10 | | 3.62 (sample 4) | 3.58 (sample 4) | | |
-| AMP minus VREF 20 us after READY, 1 ms ramp (mV) | 10 | 0.63 | 0.35 | 0.78 | | |
+| The same, worst of 8 mismatch samples (mV) | 10 | | 3.17 (sample 3) | 3.68 (sample 3) | | |
+| AMP minus VREF 20 us after READY, 1 ms ramp (mV) | 10 | 0.63 | 0.23 | 0.78 | | |
 | Carrier seen at TRIM 00000, every run above | 0 | 0 | 0 | 0 | 0 | 0 |
-| READY after the start of the 10 us ramp (us, printed) | | 116 | 200 | 63 | 107 | 66 |
+| READY after the start of the 10 us ramp (us, printed) | | 117 | 200 | 64 | 108 | 66 |
 | VBAT when READY rises on the 1 ms ramp (V, printed) | | 1.89 | 2.00 | 1.73 | | |
-| AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed) | | -6.9 | -0.3 | -8.6 | | |
+| AMP minus VREF 0.15 ms after the 1 ms ramp ends (mV, printed) | | -6.9 | -0.2 | -8.6 | | |
 
 On the 1 ms ramp at tt and fast_hot READY rises before the cell has
 reached its supply, VREF still climbs with the cell, and the stage's
@@ -170,25 +165,30 @@ on READY after a loss of the cell).
 | Row, 10 us / 1 ms at 0 V | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | AMP minus VREF 20 us after READY (mV) | 10 | 0.27 / 0.27 | 0.19 / 0.19 | 0.43 / 0.43 |
-| AMP minus VREF 0.5 ms after the cell is back (mV) | 10 | 0.24 / 0.24 | 0.19 / 0.19 | 0.43 / 0.44 |
+| AMP minus VREF 0.5 ms after the cell is back (mV) | 10 | 0.24 / 0.24 | 0.19 / 0.19 | 0.43 / 0.43 |
 | Carrier seen at TRIM 15 after the cell is back | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| READY after the cell is back (us, printed) | | 106 / 108 | 182 / 192 | 54 / 55 |
+| READY's rise on the ramp back, over what the loss left on it (mV) | 100 | 35.5 / 28.4 | 21.4 / 32.1 | 64.5 / 21.6 |
+| READY after the cell is back (us, printed) | | 106 / 109 | 183 / 193 | 54 / 55 |
 
-While the cell ramps back after a loss, READY may first follow it while
-it is under about 1.2 V, until the start-up leg has emptied the timer and
-the timer's chain pulls READY down; the stage is then held for the timer's
-whole run.
+While the cell ramps back after a loss, the start-up leg's SU holds READY
+low until the core runs. On a 1 ms ramp after a loss (scratch runs, not
+rows) READY still follows the cell while it is under about 1 V, before SU
+turns that hold on; the stage is then held for the timer's whole run.
 
-The CI run of commit 6ef2b90 took 4883 s of signoff wall-clock on 8
+The CI run of commit 910a5c0 took 4730 s of signoff wall-clock on 8
 cores, against the specification's aim of 30 minutes, which it misses
-(pending row `ci-time`): the dogwatch sign-off took 3401 s for its rows and
-1475 s for its planted faults, with the other four configurations beside it
-on two cores (1944 s for the power-up configuration's rows). In the CI run
-of commit 7dd9512 (3200 s), summed over the durations of its runs, read
-from the file times in signoff's run folders, the largest shares were the
-trim bench's 20 power-ups and trims (3969 s), the three burst runs
-(3229 s), the model bench (2184 s) and the hold shift's power-ups
-(1926 s), of 16462 s in all.
+(pending row `ci-time`): the dogwatch sign-off took 3436 s for its rows and
+1287 s for its planted faults, with the other four configurations beside it
+on two cores (1960 s for the power-up configuration's rows). Summed over
+the durations of its rows' runs, read from the file times in signoff's run
+folders, the largest shares were the trim bench's 20 power-ups and trims
+(7161 s), the three burst runs (5527 s), the model bench (2744 s) and the
+hold shift's power-ups (2527 s), of 26299 s in all. The same sum was
+21538 s in the CI run of commit 225b9c8 on the same machine earlier that
+day, with the model bench run deck after deck: most commands simply ran
+slower. The model bench now runs its decks side by side, and the planted
+replica fault's model runs took 625 to 758 s against 757 to 1484 s
+(failure note on the model bench's time-out).
 
 `make overload-chain` ran at the three corners on commit 0d9b175 with the
 burst bench's reltol of 1e-3, and the chain did not wake at any of them:
@@ -216,7 +216,9 @@ ripple, burst and powerup benches at the four corner crossings on commit
 1 us before READY at every crossing, with no carrier seen. On commit
 16cd3ab the threshold bench at ff, 70 C, 2.8 V with passives wcs had
 stopped on its time step, which its 50 ns maximum step of commit 6ef2b90
-removed (failure note on the threshold bench's time step).
+removed (failure note on the threshold bench's time step). The crossings
+were not run again on commit 910a5c0, whose XMRQ changes READY's buffer
+during every power-up.
 
 ## Getting started
 
@@ -294,12 +296,12 @@ the ripple repair, whose I_u is taken from the sizing and was not run on
 its own, and the comparator's adds the 10 nA of its clamp, from two scratch
 runs of the current bench with and without it. dw_reference's figure is
 a hand run of its schematic after the timer's own bias of commit 7dd9512
-(0.343 uA before it). The current bench gives 2.67 uA at tt for the whole
-chain with the core extracted (CI run of commit 6ef2b90). The areas are
+(0.343 uA before it). The current bench gives 2.70 uA at tt for the whole
+chain with the core extracted (CI run of commit 910a5c0). The areas are
 signoff's figures of the drawn cells. The production trim is
 `trim/trim.tcl`, and its trials in simulation are `trim/sim.tcl`. The
 datasheet is `doc/datasheet.rst`, with its plots in `doc/plots/` made by
-`make plots` from the CI run of commit 7dd9512. The design review and its
+`make plots` from the CI run of commit 910a5c0. The design review and its
 coverage are in `doc/design_review.rst`, and each design failure met so
 far has a note in `doc/failures/`.
 
@@ -380,7 +382,7 @@ supply ramp and the bias settling without ringing. READY's timer in
 dw_reference runs only once the cell stands above VREF by a gate-source
 voltage and a saturation voltage, the input pair's headroom, and READY
 rises when the timer has run, once the reference and the detector have
-settled: 116 us after the start of a 10 us ramp at tt (63 to 200 us over
+settled: 117 us after the start of a 10 us ramp at tt (64 to 200 us over
 the five corners of the power-up configuration), and at VBAT 1.73 to
 2.0 V on a 1 ms ramp. The timer's leaker takes its gate from the start-up
 leg's SU, which is high until the core runs, so every power-up empties the
@@ -505,7 +507,7 @@ frame. The current bench simulates the idle correlator on transistors.
 
 Each fault is a patch that `signoff run` applies to a copy of the project
 and runs the named row there at every corner. Results from the CI run of
-commit 7dd9512.
+commit 910a5c0.
 
 | Patch | Slip | Caught by |
 |---|---|---|
