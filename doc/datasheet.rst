@@ -236,8 +236,9 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/dogwatch.toml`` in the
-CI run of commit 910a5c0, which ended SIGNOFF PASS with every row and
-planted fault met. The stretch rows that the run missed are listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
+CI run of commit 910a5c0, which ended SIGNOFF PASS: every row was met but two
+stretch rows, and every planted fault was caught. The two stretch rows are
+listed in ``signoff/pending``. An extracted figure has dw_detector, dw_feedback and
 dw_ota extracted (capacitance only) and dw_reference, dw_threshold and
 dw_comparator simulated from their schematics. The startup and threshold
 benches hold no drawn block, so their figures are schematic. A model

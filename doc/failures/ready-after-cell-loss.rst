@@ -113,6 +113,16 @@ After 1 ms off RT has leaked below XMRN's threshold, so READY did not rise
 before the second fix either. In the same runs the bench's other rows
 moved by at most 0.011 mV, and READY's last rise came 0.1 to 1.3 us later.
 
+XMRQ's addition also moved every figure over mismatch samples, because the
+added device shifts the mismatch draws of the devices after it: the
+untrimmed trip points of trim samples 1 to 5 read 14.33, 5.42, 7.35, 2.37
+and 10.21 mV in the CI run of commit 8bcb296 and 6.36, 15.02, 16.99, 11.27
+and 9.89 mV in that of 910a5c0, which XMRQ, off once the core runs, cannot
+cause by itself. The samples of 910a5c0 are other parts: the worst trim
+error went from 0.76 to 0.84 mV, the worst power-up rest at tt from 3.62
+to 3.35 mV, and the power-up configuration's worst mismatch sample from
+3.62 to 3.68 mV, each within its limit.
+
 Left as it is
 -------------
 

@@ -33,8 +33,9 @@ OpenROAD flow.
 
 Every figure below comes from `signoff run signoff/dogwatch.toml` in the CI
 run of commit 910a5c0 (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-27), which ended SIGNOFF PASS with every row and planted fault met.
-The stretch rows that the run missed are listed in `signoff/pending`.
+2026-12-27), which ended SIGNOFF PASS: every row was met but two stretch rows, and
+every planted fault was caught. The two stretch rows are listed in
+`signoff/pending`.
 "extracted" means dw_detector, dw_feedback and dw_ota simulated from their
 extracted layout (capacitance only) with dw_reference, dw_threshold and
 dw_comparator from their schematics, as signoff's notes say; the startup
@@ -98,6 +99,11 @@ INN in the netlist. A DC operating point of the stage did not
 converge at any corner (failure note on the rest level with the junctions),
 so the junctions' effect over seconds is not simulated; each of them sits
 within a few millivolts of zero bias at rest by construction.
+
+The figures over mismatch samples moved with commit 910a5c0 because its
+added device XMRQ shifts the mismatch draws of the devices after it, so
+its samples are other parts than before (failure note on READY after a
+loss of the cell).
 
 The release bench measures the drawn detector at its corner and the burst
 bench prints the chain's levels at the peak of the burst (same run).
