@@ -65,9 +65,9 @@ meas tran vref_before find v(xa.vref) at=9u
 let before_offset_mv = 1e3 * (amp_before - vref_before)
 let ready_at_rest = ready_rest gt 0.5 * cell_rest
 
-* READY after the cell is back: its last rise, which opens the stage. While
-* the cell ramps back READY may first follow its buffer's reservoir VBF,
-* whatever charge the loss left there, until the timer's chain pulls it down.
+* READY after the cell is back: its last rise, which opens the stage. On a
+* 1 ms ramp READY can still follow a cell under about 1 V before SU holds it
+* low, so the last rise, not the first, is the one that counts.
 let back_at = 21u + toff
 meas tran ready_at when v(xa.ready)=1.0 rise=last from=12u
 let ready_us = (ready_at - back_at) * 1e6
